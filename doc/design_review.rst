@@ -1,0 +1,193 @@
+Design review
+=============
+
+Before any design work, the architecture plan was given with the requirements
+alone to reviewers who had no part in it. They worked concrete cases through
+it, several of them in ngspice with the kit's models, and the plan was
+corrected for every case they could show (R1 to R8). A second set of cases
+(S1 to S5) came later from reading the plan and the specification, with
+nothing simulated. The table gives each failing case, its severity, the fix or
+the reason for none, and what covers it. Where the covering part is not built
+yet, it names the issue that will build it and the row in ``signoff/pending``
+where the item waits. Later changes to the architecture are reviewed the same
+way and added here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - In the proposed 8T XOR slice at tt, state (0,0,1) entered from
+       (0,1,1) leaves the carry mux select at 0.35 V and the bare CO node at
+       0.70 V after 5 ns and 0.65 V after 15 ns. The restoring inverter reads
+       this as 1 where CO should be 0. At ss the node sits between 0.61 V and
+       0.80 V. The XNOR slice reaches only 0.48 V in (1,1,0), where CO should
+       be 1. Pass widths from 0.3 um to 4 um do not help, and a DC operating
+       point does not show the fault.
+     - high
+     - The 24-transition bench enters each state from all three neighbours
+       and holds it for 6 ns. It runs on the schematic before layout and again
+       on the extracted slice. Each topology is built as published and sized
+       for the best margin. A state that still fails keeps the slice's logic,
+       Liberty and arc items pending with the measured levels, and the
+       datasheet reports it. ``ovchar`` marks a transition whose output never
+       crosses 50% as failed instead of pairing it with a later edge.
+     - The 24-transition bench at tt and ss, written in the mirror slice issue
+       and run on each slice in the 8T slices issue. Pending rows
+       ``ovadder:logic:ov_fa_*``, ``ovadder:liberty:ov_fa_*`` and
+       ``ovadder:arcs:ov_fa_*``.
+   * - R2
+     - Energy and leakage were counted from VDD alone. In the 8T XOR slice at
+       tt, the operating point in state (1,0,0) draws 176 uA from input A and
+       23 nA from VDD. In one transition CI puts 2.95 fC (3.5 fJ) into the bare
+       CO node, against 4.8 fC for the 4 fF load. The mirror slice and the kit
+       reference take all their current from VDD, so the ranking favoured the
+       pass-transistor slices. Ideal input ramps also hid 9 ps of side-state
+       dependence in the input edge.
+     - high
+     - The inputs of every slice and of the kit reference are driven through
+       extracted ``sg13g2_buf_1`` cells on a separate, measured supply VDDI.
+       Energy and static power are summed over VDD and VDDI, and the VDDI
+       share is shown apart. Delays were to start at the slice's input pins,
+       which S4 revises.
+     - The comparison bench and the energy cross-check at a pass-device
+       point, both in the characterisation issue.
+   * - R3
+     - Leakage and core levels were read from the transient. A pass NMOS
+       driving a restoring inverter at ss gives 0.58 V and 0.93 uA 1 ns after
+       the edge, 0.70 V and 0.16 uA at 10 ns, and 1.02 V and 0.25 nA at the
+       operating point. The planned cross-check against an operating point
+       would fail on every pass-transistor slice, and Liberty leakage taken
+       from transients misses the factor of 1.35 that the arcs check allows.
+     - high
+     - Static power and Liberty leakage come from the operating point of each
+       state over all sources. Core levels are read 6 ns after each
+       transition, worst over the predecessors, and are checked against a
+       second transient that enters the same states by another walk.
+     - The comparison bench, the second-walk test and ``signoff`` arcs, in the
+       characterisation issue.
+   * - R4
+     - With the supply step 200 ps before the carry launch, eight kit
+       inverters at ss give 329.397 ps, which equals the delay at a steady
+       1.08 V. The cross-check therefore compared a number with itself.
+     - medium
+     - The step lands while the carry is between bits 2 and 5. The cross-check
+       weights the per-bit delays at steady 1.20 V and 1.08 V by the time each
+       bit spends at each supply.
+     - The array bench at tt, ss and ff in ``signoff/arrays.toml``, in the
+       arrays issue.
+   * - R5
+     - The planned CI steps came to 53 of the 60 minutes on 8 cores before
+       installs, tests and faults, and to about 98 minutes on 2 cores. Liberty
+       alone needed 10,584 transients, which take at least 15 minutes on 8
+       cores.
+     - medium
+     - Seven copies of a cell with seven loads share one transient in which
+       the input rises and then falls, so a slice needs 126 transients a
+       corner. Every CI step prints its time. The 8-core limit is set by S5.
+     - The step timings printed by ``.ci/run``. The measured sign-off time is
+       recorded in ``doc/architecture_notes.md``.
+   * - R6
+     - ``make`` rewrote ``lef/``, ``lib/`` and ``verilog/`` before
+       ``signoff run``. A ``[[rebuilt]]`` entry then compared a file with
+       itself or with a folder that nothing wrote, and a stale committed view
+       could not be caught.
+     - high
+     - The build writes only under ``build/``, and only ``make views``
+       refreshes the committed folders. Each ``[[rebuilt]]`` entry pairs a
+       committed view with its fresh copy in ``build/``.
+     - Covered now. ``make views`` copies ``build/lef`` into ``lef/``, and the
+       ``[[rebuilt]]`` entry in ``signoff/ovadder.toml`` compares
+       ``lef/*.lef`` with ``build/lef/*.lef``.
+   * - R7
+     - In the earlier 8T slice, going from (1,0,1) to (0,0,1) turns off both
+       carry NMOS, and CO floats at its old 1. The arcs A to CO falling when
+       !B&CI and B to CO falling when !A&CI never occur, so the liberty and
+       arcs checks cannot pass.
+     - medium
+     - No device is added (see S1). The slice's logic, Liberty and arc items
+       stay pending with the failing transitions named, as in R1.
+     - The 24-transition bench on ``ov_fa_wor8_1``, in the issue for the
+       remaining topologies. Same pending rows as R1.
+   * - R8
+     - A bit pitch of 11.52 um is 27.43 tracks of the platform's 0.42 um
+       Metal2 grid, so six of the eight bits have their operand pins off the
+       router's tracks.
+     - medium
+     - The bit pitch is 10.08 um, which is 21 tracks of 0.48 um and 24 tracks
+       of 0.42 um. Operand pins sit at multiples of 0.42 um from the slice
+       origin.
+     - Covered now by ``tests/test_template.py``. It checks both track counts
+       and the pin positions, and that an array placed at any multiple of
+       3.36 um keeps every bit's pins on the router's tracks. A pitch of
+       11.52 um fails the same test.
+   * - S1
+     - No release is allowed while ``signoff/pending`` holds a row, and the
+       failing cores are kept unaltered. In ``ov_fa_wor8_1`` nothing drives
+       CO low from (1,0,1) to (0,0,1), and in ``ov_fa_xor8_1`` CO stays at
+       0.70 V in (0,0,1) after (0,1,1) whatever the sizing. Their pending rows
+       are therefore permanent, and the library cannot be released after all
+       seven work steps.
+     - medium
+     - Open. The proposal is to add the fewest devices that make a failing
+       core work in every state, before layout, and to state them in the CDL
+       and the datasheet. The published circuit would stay as a
+       schematic-only comparison. The slice issues decide.
+     - The 8T slices issue and the issue for the remaining topologies.
+       Pending row ``ovadder:review:S1``.
+   * - S2
+     - The 24-transition walk changes one input at a time. Every neighbour of
+       (0,0,0) has CO = 0 and every neighbour of (1,1,1) has CO = 1, so CO is
+       never discharged into (0,0,0) or charged into (1,1,1). In an array the
+       operands change together, for example from (1,1,0) to (0,0,0). A carry
+       PMOS with a weak low on its gate could then leave CO near 0.7 V while
+       the bench reports no failure.
+     - high
+     - The truth bench walks all 56 ordered pairs of different input states,
+       on the schematic and on the extracted netlist. Failures, core levels
+       and delay spreads are taken from all of them, and each delay is timed
+       from the last input edge.
+     - The truth bench of the mirror slice issue. Pending row
+       ``ovadder:review:S2``.
+   * - S3
+     - The routed block contains only row cells (inverter, buffer, tie, tap
+       and fill), so no adder slice or array is ever placed and routed.
+       OpenROAD treats CLASS BLOCK cells as macros and cuts the rows and rails
+       around them. An operand pin that cannot be reached past a neighbouring
+       obstruction, or array rails that miss the block's supply, would first
+       show up with the datapath team and would mean redrawing all six slices.
+     - high
+     - The routed block places one 8-bit array of each topology as a fixed
+       macro, connects its supplies, routes all its A, B, S and carry pins,
+       and includes it in the block's DRC and LVS.
+     - The routed block issue. Pending row ``ovadder:review:S3``.
+   * - S4
+     - Delays start at the slice's input pin, after the side-state loading of
+       the driver has already shifted the edge. If the pin crosses 50% at
+       60 ps after the buffer's input in one side state and at 80 ps in
+       another, and pin to S takes 100 ps in both, the table shows no spread
+       while the user's path varies by 20 ps. The pass-transistor slices gain
+       most, so the ranking can favour the wrong cell.
+     - high
+     - Delay and spread are measured from the 50% point of the ramp at the
+       driving buffer's input, with the same buffer for every slice and for
+       the kit reference. The pin-to-output delay is kept as a second figure.
+     - The comparison bench of the characterisation issue. Pending row
+       ``ovadder:review:S4``.
+   * - S5
+     - CI must end within 60 minutes on 2 cores, where most steps run about
+       four times slower, yet the plan set the 8-core limit at 25 minutes
+       instead of 60 / 4 = 15. If only extraction, Liberty, the benches and
+       sign-off slow down, their 16 minutes become 64 and CI takes 73
+       minutes. If every step slows down, it takes 100.
+     - medium
+     - CI is held to 15 minutes on 8 cores. A timed run of ``.ci/run``
+       restricted to 2 cores with ``taskset`` confirms it, and the result is
+       recorded in ``doc/architecture_notes.md``.
+     - The step timings printed by ``.ci/run`` and the 2-core run recorded in
+       ``doc/architecture_notes.md``.

@@ -1,0 +1,54 @@
+// Cell generators and the registry that names them.
+#pragma once
+
+#include <functional>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "../geom.h"
+
+namespace cells {
+
+enum class Direction { input, output, inout };
+enum class Use { signal, power, ground };
+
+struct Port {
+    std::string name;
+    Direction direction;
+    Use use;
+};
+
+// One generated cell with what the LEF writer needs to know of it.
+struct View {
+    std::unique_ptr<geom::Cell> cell;
+    std::vector<Port> ports;
+    bool row = true;    // CLASS CORE on ovSite, else CLASS BLOCK
+    int64_t width = 0;  // placement size along x; height is the template's
+};
+
+using Builder = std::function<View()>;
+
+// every cell the generator knows, in a fixed order
+const std::vector<std::pair<std::string, Builder>>& registry();
+
+// frame shared by the row cells: boundary, rails with their pins, NWell and the PMOS pSD band
+void row_frame(View& view, int sites, bool psd_band = true);
+
+// Activ bands that keep NMOS and PMOS clear of the NWell, pSD and tie rules of the template
+struct Band {
+    int64_t bottom;
+    int64_t top;
+};
+Band nmos_band();
+Band pmos_band();
+
+// a Metal1 pin: the metal, its pin shape and its label
+void metal1_pin(geom::Cell& cell, const geom::Rect& rect, const std::string& net);
+
+View tap_1();
+View fill_1();
+View fill_2();
+View inv_1();
+
+}  // namespace cells

@@ -1,0 +1,15 @@
+#include "cells.h"
+
+namespace cells {
+
+const std::vector<std::pair<std::string, Builder>>& registry() {
+    static const std::vector<std::pair<std::string, Builder>> list{
+        {"ov_tap_1", tap_1},
+        {"ov_fill_1", fill_1},
+        {"ov_fill_2", fill_2},
+        {"ov_inv_1", inv_1},
+    };
+    return list;
+}
+
+}  // namespace cells

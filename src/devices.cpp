@@ -1,0 +1,98 @@
+#include "devices.h"
+
+#include <stdexcept>
+
+namespace devices {
+
+using namespace sg13g2;
+using namespace sg13g2::rule;
+
+namespace {
+
+bool is_contacted(const Mos& mos, int diffusion) {
+    return mos.contacted.empty() || mos.contacted.at(diffusion);
+}
+
+// length of one diffusion along x
+int64_t diffusion_length(const Mos& mos, int diffusion) {
+    bool end = diffusion == 0 || diffusion == mos.fingers;
+    if (is_contacted(mos, diffusion)) return end ? Cnt_c + Cnt_a + Cnt_f : 2 * Cnt_f + Cnt_a;
+    return end ? Act_c : Gat_b;
+}
+
+}  // namespace
+
+int64_t mos_length(const Mos& mos) {
+    int64_t total = mos.fingers * mos.l;
+    for (int d = 0; d <= mos.fingers; ++d) total += diffusion_length(mos, d);
+    return total;
+}
+
+int fill_contacts(Cell& cell, const Rect& region, const std::string& net) {
+    const int64_t pitch = Cnt_a + Cnt_b;
+    int64_t nx = region.width() < Cnt_a ? 0 : (region.width() - Cnt_a) / pitch + 1;
+    int64_t ny = region.height() < Cnt_a ? 0 : (region.height() - Cnt_a) / pitch + 1;
+    if (nx == 0 || ny == 0) throw std::logic_error(cell.name() + ": no room for a contact");
+    int64_t x0 = region.x0 + (region.width() - (nx * pitch - Cnt_b)) / 2;
+    int64_t y0 = region.y0 + (region.height() - (ny * pitch - Cnt_b)) / 2;
+    for (int64_t i = 0; i < nx; ++i) {
+        for (int64_t j = 0; j < ny; ++j) {
+            int64_t x = x0 + i * pitch;
+            int64_t y = y0 + j * pitch;
+            cell.add(Cont, Rect{x, y, x + Cnt_a, y + Cnt_a}, net);
+        }
+    }
+    return static_cast<int>(nx * ny);
+}
+
+PlacedMos draw_mos(Cell& cell, const Mos& mos) {
+    if (mos.fingers < 1) throw std::logic_error(cell.name() + ": a device needs a finger");
+    if (static_cast<int>(mos.nets.size()) != mos.fingers + 1) {
+        throw std::logic_error(cell.name() + ": one net per diffusion");
+    }
+    if (mos.w < Cnt_a + 2 * Cnt_c) throw std::logic_error(cell.name() + ": device too narrow to contact");
+
+    PlacedMos out;
+    int64_t x = mos.origin.x;
+    int64_t y0 = mos.origin.y;
+    int64_t y1 = y0 + mos.w;
+    out.active = Rect{x, y0, x + mos_length(mos), y1};
+    cell.add(Activ, out.active);
+
+    for (int d = 0; d <= mos.fingers; ++d) {
+        int64_t length = diffusion_length(mos, d);
+        if (is_contacted(mos, d)) {
+            int64_t left = d == 0 ? x + Cnt_c : x + Cnt_f;
+            Rect column{left, y0 + Cnt_c, left + Cnt_a, y1 - Cnt_c};
+            fill_contacts(cell, column, mos.nets[d]);
+            int64_t rows = (column.height() - Cnt_a) / (Cnt_a + Cnt_b) + 1;
+            int64_t span = rows * (Cnt_a + Cnt_b) - Cnt_b;
+            int64_t bottom = column.y0 + (column.height() - span) / 2;
+            Rect metal{left, bottom - M1_c1, left + Cnt_a, bottom + span + M1_c1};
+            cell.add(Metal1, metal, mos.nets[d]);
+            out.diffusion_metal.push_back(metal);
+        } else {
+            out.diffusion_metal.push_back(Rect{});
+        }
+        x += length;
+        if (d < mos.fingers) {
+            Rect gate{x, y0 - Gat_c, x + mos.l, y1 + Gat_c};
+            cell.add(GatPoly, gate, mos.gate);
+            out.gates.push_back(gate);
+            x += mos.l;
+        }
+    }
+    return out;
+}
+
+Rect poly_contact(Cell& cell, const Point& centre, const Rect& poly_stub, const std::string& net) {
+    Rect contact = geom::centred(centre.x, centre.y, Cnt_a, Cnt_a);
+    cell.add(Cont, contact, net);
+    cell.add(GatPoly, contact.grown(Cnt_d), net);
+    if (!poly_stub.empty()) cell.add(GatPoly, poly_stub, net);
+    Rect metal = contact.grown(0, M1_c1);
+    cell.add(Metal1, metal, net);
+    return metal;
+}
+
+}  // namespace devices
