@@ -2,7 +2,7 @@
 
 CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
-PYTHON ?= python3
+PYTHON ?= .venv/bin/python
 
 SOURCES := $(wildcard src/*.cpp src/cells/*.cpp)
 HEADERS := $(wildcard src/*.h src/*/*.h template/*.h)

@@ -12,10 +12,7 @@ using geom::Cell;
 using geom::Point;
 using geom::Rect;
 
-enum class Kind { nmos, pmos };
-
 struct Mos {
-    Kind kind = Kind::nmos;
     int64_t w = 0;
     int64_t l = 0;
     int fingers = 1;

@@ -9,14 +9,22 @@ using namespace sg13g2::rule;
 using geom::Point;
 using geom::Rect;
 
+namespace {
+
+// pin widths beyond the contact's cover, for the router's access
+constexpr int64_t output_bar = 230;
+constexpr int64_t input_pad = 400;
+
+}  // namespace
+
 View inv_1() {
     View view;
     view.cell = std::make_unique<geom::Cell>("ov_inv_1");
     row_frame(view, 3);
     geom::Cell& cell = *view.cell;
 
-    devices::Mos n{devices::Kind::nmos, slice::drive1_wn, slice::channel_length, 1, {}, {}, {"VSS", "Y"}, "A"};
-    devices::Mos p{devices::Kind::pmos, slice::drive1_wp, slice::channel_length, 1, {}, {}, {"VDD", "Y"}, "A"};
+    devices::Mos n{slice::drive1_wn, slice::channel_length, 1, {}, {}, {"VSS", "Y"}, "A"};
+    devices::Mos p{slice::drive1_wp, slice::channel_length, 1, {}, {}, {"VDD", "Y"}, "A"};
     int64_t x = (view.width - devices::mos_length(n)) / 2;
     Band nb = nmos_band();
     Band pb = pmos_band();
@@ -39,14 +47,14 @@ View inv_1() {
     // output: both drains joined on one bar
     const Rect& nd = nmos.diffusion_metal[1];
     const Rect& pd = pmos.diffusion_metal[1];
-    metal1_pin(cell, Rect{nd.x0, nd.y0, nd.x0 + 230, pd.y1}, "Y");
+    metal1_pin(cell, Rect{nd.x0, nd.y0, nd.x0 + output_bar, pd.y1}, "Y");
 
-    // input: poly pad left of the gate on the carry track, clear of the output bar by M1.b
+    // input: poly pad left of the gate on Metal1 track 4, clear of the output bar by M1.b
     int64_t pad_right = nd.x0 - M1_b;
     Point centre{pad_right - Cnt_a / 2, slice::carry_y};
     Rect pad = devices::poly_contact(cell, centre, Rect{centre.x, centre.y - Cnt_a / 2 - Cnt_d, ng.x1,
                                                        centre.y + Cnt_a / 2 + Cnt_d}, "A");
-    metal1_pin(cell, Rect{pad.x1 - 400, pad.y0 - (Cnt_d - M1_c1), pad.x1, pad.y1 + (Cnt_d - M1_c1)}, "A");
+    metal1_pin(cell, Rect{pad.x1 - input_pad, pad.y0 - (Cnt_d - M1_c1), pad.x1, pad.y1 + (Cnt_d - M1_c1)}, "A");
 
     view.ports.insert(view.ports.begin(), {{"A", Direction::input, Use::signal},
                                            {"Y", Direction::output, Use::signal}});

@@ -1,0 +1,48 @@
+# ovadder
+
+ovadder is a library of full-adder bit slices for the IHP SG13G2 process. Six adder topologies from three papers are drawn as pitch-matched datapath slices on one template, signed off with the kit's DRC and LVS, characterised after extraction and compared with each other and with the kit's own cells. It is meant for a datapath team that chooses the adder bit cell of an arithmetic array in which sum and carry delays must not depend on the input pattern.
+
+The layout is drawn by our own C++17 generator, `ovgen`, from the numbers in `template/slice.h`. The plan is kept in `doc/architecture_notes.md` together with the measured budgets, and `doc/design_review.rst` keeps the design review with the test or run that covers each case.
+
+## Getting started
+
+On a fresh machine of the project's kind, as root, from the repository's root:
+
+```
+.ci/setup && make         # builds every cell into build/ and runs sign-off
+.ci/setup && make test    # builds ovgen and runs the tests
+```
+
+`.ci/setup` installs the compiler, the Boost headers and Python's venv from Debian, and pytest, gdstk, numpy and klayout from PyPI into `.venv` (`requirements.txt`). CI runs `.ci/run`, which does both and prints each step's time.
+
+## Sign-off
+
+The project needs the `signoff` command on PATH, together with the tools that it drives (KLayout, Magic, Netgen and ngspice) and the ihp-sg13g2 kit under `$PDK_ROOT`. `make` ends with `signoff run signoff/ovadder.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and that list also holds every cell, bench and fault of the plan not built yet. No release is made while it holds a row.
+
+The limits in `signoff/ovadder.limits.toml` and `signoff/arrays.limits.toml` are the specification and are locked.
+
+## Cells
+
+| Cell | Kind | Sites | Content | State |
+|---|---|---|---|---|
+| `ov_tap_1` | row cell | 2 | substrate tie to VSS, well tie to VDD | drawn |
+| `ov_fill_1`, `ov_fill_2` | row cell | 1, 2 | rails, NWell and pSD, no devices | drawn |
+| `ov_inv_1` | row cell | 3 | inverter, Wn 0.74 um, Wp 1.12 um | drawn |
+| `ov_buf_1`, `ov_tie_1` | row cell | | buffer, tie-high and tie-low | to come |
+| `ov_fa_*_1` | adder slice | 21 | six full-adder topologies | to come |
+
+Row cells are CLASS CORE on the site `ovSite` (0.48 um by 3.78 um) and carry no taps of their own, so `ov_tap_1` must be placed at most 40 um apart in every row.
+
+## Repository
+
+| Path | Content |
+|---|---|
+| `template/slice.h` | template numbers |
+| `src/` | `ovgen`: geometry core, GDSII and LEF writers, devices, one file per cell |
+| `cdl/` | schematics, written by hand |
+| `lef/` | committed LEF views, refreshed by `make views` |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `tests/` | pytest tests, with our own inputs in `tests/cases/` |
+| `doc/` | architecture notes and design review |
+
+Everything that `make` writes goes to `build/`. GDS files and extracted netlists are never committed.
