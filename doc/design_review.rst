@@ -14,9 +14,9 @@ way and added here.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 34 7 30 25
+   :widths: 5 34 7 30 24
 
-   * - #
+   * - Case
      - Failing case
      - Severity
      - Fix or reason for none
@@ -37,17 +37,16 @@ way and added here.
        Liberty and arc items pending with the measured levels, and the
        datasheet reports it. ``ovchar`` marks a transition whose output never
        crosses 50% as failed instead of pairing it with a later edge.
-     - The 24-transition bench at tt and ss, written in the mirror slice issue
-       and run on each slice in the 8T slices issue. Pending rows
-       ``ovadder:logic:ov_fa_*``, ``ovadder:liberty:ov_fa_*`` and
-       ``ovadder:arcs:ov_fa_*``.
+     - The 24-transition truth bench at tt and ss, written in the mirror slice
+       issue and run on each slice in the 8T slices issue. Pending rows
+       ``plan:bench:truth`` and ``ovadder:logic:ov_fa_*``.
    * - R2
      - Energy and leakage were counted from VDD alone. In the 8T XOR slice at
        tt, the operating point in state (1,0,0) draws 176 uA from input A and
        23 nA from VDD. In one transition CI puts 2.95 fC (3.5 fJ) into the bare
        CO node, against 4.8 fC for the 4 fF load. The mirror slice and the kit
-       reference take all their current from VDD, so the ranking favoured the
-       pass-transistor slices. Ideal input ramps also hid 9 ps of side-state
+       reference take all their current from VDD, which biased the ranking
+       toward the pass-transistor slices. Ideal input ramps also hid 9 ps of side-state
        dependence in the input edge.
      - high
      - The inputs of every slice and of the kit reference are driven through
@@ -56,7 +55,8 @@ way and added here.
        share is shown apart. Delays were to start at the slice's input pins,
        which S4 revises.
      - The comparison bench and the energy cross-check at a pass-device
-       point, both in the characterisation issue.
+       point, both in the characterisation issue. Pending rows
+       ``plan:bench:comparison`` and ``plan:crosscheck:*``.
    * - R3
      - Leakage and core levels were read from the transient. A pass NMOS
        driving a restoring inverter at ss gives 0.58 V and 0.93 uA 1 ns after
@@ -70,7 +70,8 @@ way and added here.
        transition, worst over the predecessors, and are checked against a
        second transient that enters the same states by another walk.
      - The comparison bench, the second-walk test and ``signoff`` arcs, in the
-       characterisation issue.
+       characterisation issue. Pending rows ``plan:bench:comparison``,
+       ``plan:crosscheck:*`` and ``ovadder:arcs:run``.
    * - R4
      - With the supply step 200 ps before the carry launch, eight kit
        inverters at ss give 329.397 ps, which equals the delay at a steady
@@ -80,7 +81,7 @@ way and added here.
        weights the per-bit delays at steady 1.20 V and 1.08 V by the time each
        bit spends at each supply.
      - The array bench at tt, ss and ff in ``signoff/arrays.toml``, in the
-       arrays issue.
+       arrays issue. Pending rows ``plan:arrays`` and ``plan:crosscheck:*``.
    * - R5
      - The planned CI steps came to 53 of the 60 minutes on 8 cores before
        installs, tests and faults, and to about 98 minutes on 2 cores. Liberty
@@ -107,8 +108,8 @@ way and added here.
    * - R7
      - In the earlier 8T slice, going from (1,0,1) to (0,0,1) turns off both
        carry NMOS, and CO floats at its old 1. The arcs A to CO falling when
-       !B&CI and B to CO falling when !A&CI never occur, so the liberty and
-       arcs checks cannot pass.
+       !B&CI and B to CO falling when !A&CI never occur. The liberty and arcs
+       checks therefore cannot pass.
      - medium
      - No device is added (see S1). The slice's logic, Liberty and arc items
        stay pending with the failing transitions named, as in R1.
@@ -139,7 +140,7 @@ way and added here.
        and the datasheet. The published circuit would stay as a
        schematic-only comparison. The slice issues decide.
      - The 8T slices issue and the issue for the remaining topologies.
-       Pending row ``ovadder:review:S1``.
+       Pending row ``plan:review:S1``.
    * - S2
      - The 24-transition walk changes one input at a time. Every neighbour of
        (0,0,0) has CO = 0 and every neighbour of (1,1,1) has CO = 1, so CO is
@@ -153,11 +154,11 @@ way and added here.
        and delay spreads are taken from all of them, and each delay is timed
        from the last input edge.
      - The truth bench of the mirror slice issue. Pending row
-       ``ovadder:review:S2``.
+       ``plan:review:S2``.
    * - S3
-     - The routed block contains only row cells (inverter, buffer, tie, tap
-       and fill), so no adder slice or array is ever placed and routed.
-       OpenROAD treats CLASS BLOCK cells as macros and cuts the rows and rails
+     - No adder slice or array is placed and routed in a block, because the
+       routed block contains only the row cells (inverter, buffer, tie, tap
+       and fill). OpenROAD treats CLASS BLOCK cells as macros and cuts the rows and rails
        around them. An operand pin that cannot be reached past a neighbouring
        obstruction, or array rails that miss the block's supply, would first
        show up with the datapath team and would mean redrawing all six slices.
@@ -165,20 +166,20 @@ way and added here.
      - The routed block places one 8-bit array of each topology as a fixed
        macro, connects its supplies, routes all its A, B, S and carry pins,
        and includes it in the block's DRC and LVS.
-     - The routed block issue. Pending row ``ovadder:review:S3``.
+     - The routed block issue. Pending row ``plan:review:S3``.
    * - S4
      - Delays start at the slice's input pin, after the side-state loading of
        the driver has already shifted the edge. If the pin crosses 50% at
        60 ps after the buffer's input in one side state and at 80 ps in
        another, and pin to S takes 100 ps in both, the table shows no spread
        while the user's path varies by 20 ps. The pass-transistor slices gain
-       most, so the ranking can favour the wrong cell.
+       most from this, and the ranking can favour the wrong cell.
      - high
      - Delay and spread are measured from the 50% point of the ramp at the
        driving buffer's input, with the same buffer for every slice and for
        the kit reference. The pin-to-output delay is kept as a second figure.
      - The comparison bench of the characterisation issue. Pending row
-       ``ovadder:review:S4``.
+       ``plan:review:S4``.
    * - S5
      - CI must end within 60 minutes on 2 cores, where most steps run about
        four times slower, yet the plan set the 8-core limit at 25 minutes

@@ -43,6 +43,9 @@ struct Band {
 Band nmos_band();
 Band pmos_band();
 
+// the ptap1 and ntap1 ties of a tap column whose left edge is at x
+void tap_column(geom::Cell& cell, int64_t x);
+
 // a Metal1 pin: the metal, its pin shape and its label
 void metal1_pin(geom::Cell& cell, const geom::Rect& rect, const std::string& net);
 
