@@ -1,6 +1,8 @@
 #include "boolean.h"
 
 #include <boost/polygon/polygon.hpp>
+#include <limits>
+#include <stdexcept>
 
 namespace gtl = boost::polygon;
 
@@ -13,14 +15,19 @@ using PolygonSet = gtl::polygon_set_data<Coordinate>;
 using PolygonData = gtl::polygon_data<Coordinate>;
 using PointData = gtl::point_data<Coordinate>;
 
+Coordinate narrow(int64_t value) {
+    if (value > std::numeric_limits<Coordinate>::max() || value < std::numeric_limits<Coordinate>::min()) {
+        throw std::range_error("coordinate out of the booleans' range");
+    }
+    return static_cast<Coordinate>(value);
+}
+
 PolygonSet to_set(const std::vector<Polygon>& shapes) {
     PolygonSet out;
     for (const auto& shape : shapes) {
         std::vector<PointData> points;
         points.reserve(shape.points.size());
-        for (const auto& p : shape.points) {
-            points.emplace_back(static_cast<Coordinate>(p.x), static_cast<Coordinate>(p.y));
-        }
+        for (const auto& p : shape.points) points.emplace_back(narrow(p.x), narrow(p.y));
         PolygonData polygon;
         polygon.set(points.begin(), points.end());
         out.insert(polygon);
@@ -81,9 +88,7 @@ std::vector<Rect> rectangles(const std::vector<Polygon>& shapes) {
     gtl::polygon_90_set_data<Coordinate> manhattan;
     for (const auto& shape : shapes) {
         std::vector<PointData> points;
-        for (const auto& p : shape.points) {
-            points.emplace_back(static_cast<Coordinate>(p.x), static_cast<Coordinate>(p.y));
-        }
+        for (const auto& p : shape.points) points.emplace_back(narrow(p.x), narrow(p.y));
         gtl::polygon_90_data<Coordinate> polygon;
         polygon.set(points.begin(), points.end());
         manhattan.insert(polygon);
@@ -103,7 +108,17 @@ int64_t area(const std::vector<Polygon>& shapes) {
 }
 
 bool touch(const std::vector<Polygon>& a, const std::vector<Polygon>& b) {
-    return !intersect(grow(a, 1), b).empty();
+    // A copy of a moved 1 nm across a shared edge overlaps b with area; one moved past a shared
+    // corner alone does not.
+    if (area(intersect(a, b)) > 0) return true;
+    const int64_t steps[4][2] = {{1, 0}, {-1, 0}, {0, 1}, {0, -1}};
+    for (const auto& step : steps) {
+        geom::Transform move{geom::Orient::R0, {step[0], step[1]}};
+        std::vector<Polygon> moved;
+        for (const auto& shape : a) moved.push_back(move.apply(shape));
+        if (area(intersect(moved, b)) > 0) return true;
+    }
+    return false;
 }
 
 std::vector<Polygon> polygons(const std::vector<geom::Shape>& shapes) {

@@ -132,6 +132,11 @@ void write_cell(Stream& out, const geom::Cell& cell) {
 std::string real8(double value) {
     std::string out(8, '\0');
     if (value == 0) return out;
+    // excess-64 base-16 holds magnitudes from 16^-65 up to just under 16^63
+    if (!std::isfinite(value) || std::fabs(value) >= std::pow(16.0, 63) ||
+        std::fabs(value) < std::pow(16.0, -65)) {
+        throw std::range_error("value out of the GDSII real range");
+    }
     bool negative = value < 0;
     value = std::fabs(value);
     int exponent = 0;
@@ -148,6 +153,7 @@ std::string real8(double value) {
         mantissa >>= 4;
         ++exponent;
     }
+    if (exponent + 64 > 127) throw std::range_error("value out of the GDSII real range");
     out[0] = static_cast<char>((negative ? 0x80 : 0) | (exponent + 64));
     for (int i = 1; i < 8; ++i) {
         out[i] = static_cast<char>((mantissa >> (8 * (7 - i))) & 0xFF);

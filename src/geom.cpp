@@ -7,6 +7,16 @@
 
 namespace geom {
 
+std::string um_text(int64_t nm) {
+    std::string sign = nm < 0 ? "-" : "";
+    uint64_t magnitude = nm < 0 ? -static_cast<uint64_t>(nm) : static_cast<uint64_t>(nm);
+    std::string out = sign + std::to_string(magnitude / 1000);
+    std::string fraction = std::to_string(1000 + magnitude % 1000).substr(1);
+    while (!fraction.empty() && fraction.back() == '0') fraction.pop_back();
+    if (!fraction.empty()) out += "." + fraction;
+    return out;
+}
+
 Rect box(int64_t x0, int64_t y0, int64_t x1, int64_t y1) {
     return {std::min(x0, x1), std::min(y0, y1), std::max(x0, x1), std::max(y0, y1)};
 }

@@ -31,6 +31,9 @@ struct Rect {
     }
 };
 
+// nm as um text with no trailing zeros, exact to the nm
+std::string um_text(int64_t nm);
+
 Rect box(int64_t x0, int64_t y0, int64_t x1, int64_t y1);
 Rect centred(int64_t cx, int64_t cy, int64_t width, int64_t height);
 

@@ -1,6 +1,5 @@
 #include "lef.h"
 
-#include <cstdio>
 #include <map>
 #include <set>
 #include <sstream>
@@ -15,14 +14,7 @@ namespace {
 
 const char* header = "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
 
-std::string um(int64_t nm) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.3f", static_cast<double>(nm) / slice::dbu_per_um);
-    std::string out(text);
-    while (out.back() == '0') out.pop_back();
-    if (out.back() == '.') out.pop_back();
-    return out;
-}
+std::string um(int64_t nm) { return geom::um_text(nm); }
 
 const char* direction(cells::Direction d) {
     switch (d) {

@@ -24,61 +24,73 @@ struct Failure : std::runtime_error {
 };
 
 void print_template() {
-    auto um = [](int64_t nm) { return static_cast<double>(nm) / slice::dbu_per_um; };
-    std::printf("height_um = %g\n", um(slice::height));
-    std::printf("m1_track_pitch_um = %g\n", um(slice::m1_track_pitch));
+    auto line = [](const char* name, int64_t nm) {
+        std::printf("%s_um = %s\n", name, geom::um_text(nm).c_str());
+    };
+    line("height", slice::height);
+    line("m1_track_pitch", slice::m1_track_pitch);
     std::printf("m1_tracks = %d\n", slice::m1_tracks);
-    std::printf("site_width_um = %g\n", um(slice::site_width));
-    std::printf("m2_lef_pitch_um = %g\n", um(slice::m2_lef_pitch));
-    std::printf("m2_router_pitch_um = %g\n", um(slice::m2_router_pitch));
-    std::printf("bit_pitch_um = %g\n", um(slice::bit_pitch));
-    std::printf("array_x_step_um = %g\n", um(slice::array_x_step));
-    std::printf("rail_width_um = %g\n", um(slice::rail_width));
-    std::printf("vss_rail_y_um = %g\n", um(slice::vss_rail_y));
-    std::printf("vdd_rail_y_um = %g\n", um(slice::vdd_rail_y));
-    std::printf("nwell_bottom_um = %g\n", um(slice::nwell_bottom));
-    std::printf("nwell_top_overhang_um = %g\n", um(slice::nwell_top_overhang));
-    std::printf("nwell_row_side_overhang_um = %g\n", um(slice::nwell_row_side_overhang));
-    std::printf("psd_pmos_bottom_um = %g\n", um(slice::psd_pmos_bottom));
-    std::printf("psd_pmos_top_um = %g\n", um(slice::psd_pmos_top));
-    std::printf("tap_width_um = %g\n", um(slice::tap_width));
-    std::printf("tap_spacing_max_um = %g\n", um(slice::tap_spacing_max));
-    std::printf("carry_y_um = %g\n", um(slice::carry_y));
-    std::printf("pin_a_x_um = %g\n", um(slice::pin_a_x));
-    std::printf("pin_b_x_um = %g\n", um(slice::pin_b_x));
-    std::printf("pin_s_x_um = %g\n", um(slice::pin_s_x));
+    line("site_width", slice::site_width);
+    line("m2_lef_pitch", slice::m2_lef_pitch);
+    line("m2_router_pitch", slice::m2_router_pitch);
+    line("bit_pitch", slice::bit_pitch);
+    line("array_x_step", slice::array_x_step);
+    line("rail_width", slice::rail_width);
+    line("vss_rail_y", slice::vss_rail_y);
+    line("vdd_rail_y", slice::vdd_rail_y);
+    line("nwell_bottom", slice::nwell_bottom);
+    line("nwell_top_overhang", slice::nwell_top_overhang);
+    line("nwell_row_side_overhang", slice::nwell_row_side_overhang);
+    line("psd_pmos_bottom", slice::psd_pmos_bottom);
+    line("psd_pmos_top", slice::psd_pmos_top);
+    line("tap_width", slice::tap_width);
+    line("tap_spacing_max", slice::tap_spacing_max);
+    line("carry_y", slice::carry_y);
+    line("pin_a_x", slice::pin_a_x);
+    line("pin_b_x", slice::pin_b_x);
+    line("pin_s_x", slice::pin_s_x);
 }
 
-// Writes into a hidden temporary beside the target; commit() renames them all at the end.
+// Writes into hidden temporaries beside the targets; commit() renames them all at the end, after
+// every target has been found replaceable, so a failure leaves the folder as it was.
 class Output {
 public:
     void add(const fs::path& target, const std::string& text) {
-        fs::path temporary = hidden(target);
+        fs::path temporary = reserve(target);
         std::ofstream file(temporary, std::ios::binary | std::ios::trunc);
         if (!file) throw Failure("cannot write " + target.string());
-        pending_.push_back({temporary, target});
         file << text;
         file.close();
         if (!file) throw Failure("cannot write " + target.string());
     }
     fs::path reserve(const fs::path& target) {
-        fs::path temporary = hidden(target);
+        std::error_code error;
+        if (fs::exists(target, error) && !fs::is_regular_file(target, error)) {
+            throw Failure("cannot replace " + target.string() + ", which is not a file");
+        }
+        fs::path temporary = target.parent_path() / ("." + target.filename().string() + ".part");
+        if (fs::exists(temporary, error) && !fs::is_regular_file(temporary, error)) {
+            throw Failure(temporary.string() + " is in the way");
+        }
         pending_.push_back({temporary, target});
         return temporary;
     }
     void commit() {
-        for (const auto& [temporary, target] : pending_) fs::rename(temporary, target);
+        for (const auto& [temporary, target] : pending_) {
+            std::error_code error;
+            fs::rename(temporary, target, error);
+            if (error) throw Failure("cannot write " + target.string() + ": " + error.message());
+        }
         pending_.clear();
     }
     ~Output() {
         std::error_code ignored;
-        for (const auto& [temporary, target] : pending_) fs::remove(temporary, ignored);
+        for (const auto& [temporary, target] : pending_) {
+            if (fs::is_regular_file(temporary, ignored)) fs::remove(temporary, ignored);
+        }
     }
 
 private:
-    static fs::path hidden(const fs::path& target) {
-        return target.parent_path() / ("." + target.filename().string() + ".part");
-    }
     std::vector<std::pair<fs::path, fs::path>> pending_;
 };
 
@@ -88,7 +100,7 @@ int run(const std::vector<std::string>& args) {
     for (size_t i = 0; i < args.size(); ++i) {
         const std::string& arg = args[i];
         if (arg == "--out") {
-            if (i + 1 >= args.size()) throw Failure("--out needs a folder");
+            if (i + 1 >= args.size() || args[i + 1].empty()) throw Failure("--out needs a folder");
             out = args[++i];
         } else if (arg == "--list") {
             for (const auto& [name, builder] : cells::registry()) std::printf("%s\n", name.c_str());
