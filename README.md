@@ -2,7 +2,7 @@
 
 ovadder is a library of full-adder bit slices for the IHP SG13G2 process. Six adder topologies from three papers are drawn as pitch-matched datapath slices on one template, signed off with the kit's DRC and LVS, characterised after extraction and compared with each other and with the kit's own cells. It is meant for a datapath team that chooses the adder bit cell of an arithmetic array in which sum and carry delays must not depend on the input pattern.
 
-The layout is drawn by our own C++17 generator, `ovgen`, from the numbers in `template/slice.h`. The plan is kept in `doc/architecture_notes.md` together with the measured budgets, and `doc/design_review.rst` keeps the design review with the test or run that covers each case.
+The layout is drawn by our own C++17 generator, `ovgen`, from the numbers in `template/slice.h`. `doc/architecture_notes.md` describes how the template meets the kit's rules and gives the measured CI budgets, and `doc/design_review.rst` keeps the design review with the test or run that covers each case.
 
 ## Getting started
 

@@ -1,0 +1,45 @@
+# Architecture notes
+
+Every cell of ovadder is drawn by `ovgen` on one template whose numbers live in `template/slice.h`. `ovgen --template` prints them, and the tests read them from there. This note records how the template was laid out against the kit's rules and what the first runs measured.
+
+## Template
+
+| Quantity | Value |
+|---|---|
+| Row height | 3.78 um, nine Metal1 tracks of 0.42 um |
+| Site `ovSite` | 0.48 um by 3.78 um |
+| Bit pitch | 10.08 um, 21 tracks of 0.48 um and 24 of 0.42 um |
+| Rails | Metal1, 0.44 um wide, centred on y = 0 (VSS) and y = 3.78 um (VDD) |
+| NWell | y = 1.82 um to 4.09 um, and 0.24 um past the sides of a row cell |
+| pSD over the PMOS | y = 1.82 um to 3.60 um, the cell's full width, none in the tap column |
+| pSD over the substrate tie | y = -0.18 um to 0.35 um, the tap column's full width |
+| Carry pins | Metal1 track 4, y = 1.68 um |
+| Operand pins | A at 2.52 um, B at 5.04 um, S at 8.40 um from the slice origin |
+
+The device bands follow from these edges and the kit's rules. NMOS Activ lies between y = 0.65 um (pSD.j from the substrate tie's pSD) and 1.51 um (NW.d). PMOS Activ lies between 2.13 um (NW.c) and 3.30 um (pSD.i). The drive-1 inverter's PMOS of 1.12 um therefore fits in one finger with 50 nm to spare.
+
+Row cells have no taps. `ov_tap_1` is two sites wide and carries a ptap1 across the VSS rail and an ntap1 under the VDD rail. Each tie keeps its single row of contacts on the inner side of the rail's centre line. Rows are flipped and share rails, and the tap of the neighbouring row may stand at another x. Contacts centred on the shared rail then overlap and merge into a contact bar, which the abutment check reported as CntB.a1 and CntB.b2 before the contacts were moved. The ntap1 diffusion ends 0.24 um below the NWell's top edge (NW.e), which is why the well tie sits lower than in the kit's cells.
+
+The NWell of a row cell reaches 0.24 um past both sides because `ov_fill_1` alone would otherwise be 0.48 um wide, under NW.a. The pSD under the substrate tie runs to both sides of the tap column so that two abutted taps share one piece (pSD.b), while the PMOS band stops at the column so that the well tie's N+ stays clear of it (pSD.d1).
+
+## Sign-off figures that the template cannot meet
+
+signoff takes a cell's `height_um` from the bounding box of its GDS. The rails are centred on the cell's edges and the NWell runs 0.31 um past the top, as the template requires and as the kit's own cells are drawn, so every row cell measures 4.31 um against the 3.78 um of the height rows. These rows stay in `signoff/pending` with a reason that starts with 'tool:'. In their place, `tests/test_template.py` checks that the LEF SIZE and the prBoundary of every cell are 3.78 um high. The area figure that signoff reports (5.4432 um2 for `ov_inv_1`) is already taken from the placement size.
+
+## Budgets
+
+CI must end within 60 minutes on a machine that may have 2 cores, where most steps run about four times as long. CI is therefore held to 15 minutes on 8 cores, the limit that the second review of the plan derived (case S5 of `doc/design_review.rst`), in place of the plan's 25 minutes.
+
+| Step | Plan on 8 cores | Measured on 8 cores | Measured on 2 cores |
+|---|---|---|---|
+| Set-up (apt, venv) | 1 min | 17 s | 14 s |
+| Build of all cells | 0.5 min | 14 s | 15 s |
+| signoff extract of all cells | 1 min | not built yet | not built yet |
+| Liberty, two corners, six slices | 4 min | not built yet | not built yet |
+| Comparison and array benches | 2 min | not built yet | not built yet |
+| Routed block | 3 min | not built yet | not built yet |
+| signoff run, both configurations with faults | 3 min | 11 s | 21 s |
+| Tests | 0.5 min | 5 s | 6 s |
+| Total | 15 min | 47 s | 56 s |
+
+Both columns come from `.ci/run` on a clean clone of main at commit cd7cf16, run on 2026-12-19 with an empty HOME. The 2-core run was restricted with `taskset -c 0,1`, which `nproc` honours, so make and signoff ran on two cores. The sign-off step covers `signoff/ovadder.toml` alone with its four drawn cells and no faults, so it says little yet about the 3 minutes planned for it. Its DRC and abutment runs took about twice as long on 2 cores, and the later issues must measure again as each step is added.
