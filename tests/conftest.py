@@ -97,3 +97,19 @@ def compile_case(ovgen, tmp_path_factory):
         return built[name]
 
     return build
+
+
+@pytest.fixture(scope="session")
+def run_case(compile_case, tmp_path_factory):
+    """Runs a case that writes FILE.gds and ends its output with 'done'; gives its lines and the file."""
+    def execute(name):
+        binary = compile_case(name)
+        path = tmp_path_factory.mktemp(name) / f"{name}.gds"
+        result = run([str(binary), str(path)])
+        assert result.returncode == 0, result.stderr
+        lines = result.stdout.splitlines()
+        assert lines and lines[-1] == "done", f"{name} stopped early"
+        assert path.is_file(), f"{name} wrote no {path.name}"
+        return lines[:-1], path
+
+    return execute

@@ -5,7 +5,6 @@ import gdstk
 import klayout.db as kdb
 import pytest
 
-from conftest import run
 
 # leaf of tests/cases/gds_sample.cpp, in nm
 LEAF_POLYGONS = [
@@ -108,17 +107,12 @@ def expected_polygons(orient, offset):
 # the sample library
 
 @pytest.fixture(scope="module")
-def sample(compile_case, tmp_path_factory):
-    binary = compile_case("gds_sample")
-    path = tmp_path_factory.mktemp("gds_sample") / "sample.gds"
-    result = run([str(binary), str(path)])
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert lines and lines[-1] == "done", "gds_sample stopped early"
+def sample(run_case):
+    lines, path = run_case("gds_sample")
     placements = {}
     reals = {}
     outside = {}
-    for line in lines[:-1]:
+    for line in lines:
         fields = line.split()
         if fields[0] == "place" and len(fields) == 4:
             placements[fields[1]] = (int(fields[2]), int(fields[3]))
@@ -128,7 +122,6 @@ def sample(compile_case, tmp_path_factory):
             outside[fields[1]] = fields[0] == "real8_refused"
         else:
             raise AssertionError(f"gds_sample line not understood: {line!r}")
-    assert path.is_file()
     return {"path": path, "placements": placements, "reals": reals, "outside": outside}
 
 

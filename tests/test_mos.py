@@ -1,8 +1,6 @@
 import klayout.db as kdb
 import pytest
 
-from conftest import run
-
 # rule values of the kit's layout rules, in nm
 CNT_A, CNT_C, CNT_F = 160, 70, 110
 GAT_B, GAT_C = 180, 180
@@ -31,14 +29,9 @@ def parse(lines):
 
 
 @pytest.fixture(scope="module")
-def sample(compile_case, tmp_path_factory):
-    binary = compile_case("mos_sample")
-    path = tmp_path_factory.mktemp("mos") / "mos.gds"
-    result = run([str(binary), str(path)])
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert lines and lines[-1] == "done", "mos_sample stopped early"
-    data = parse(lines[:-1])
+def sample(run_case):
+    lines, path = run_case("mos_sample")
+    data = parse(lines)
     layout = kdb.Layout()
     layout.read(str(path))
     cell = layout.top_cell()
