@@ -9,8 +9,8 @@ corrected for every case they could show (R1 to R8). A second set of cases
 nothing simulated. The table gives each failing case, its severity, the fix or
 the reason for none, and what covers it. Where the covering part is not built
 yet, it names the issue that will build it and the row in ``signoff/pending``
-where the item waits. Later changes to the architecture are reviewed the same
-way and added here.
+where the item waits. Later changes to the architecture go through the same
+kind of review and are added here.
 
 .. list-table::
    :header-rows: 1
