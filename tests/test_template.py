@@ -31,7 +31,7 @@ class LefError(ValueError):
 
 def parse_lef(text):
     """Macros and sites of a LEF file in nm. Any statement not listed here is an error."""
-    library = {"macros": {}, "sites": {}, "header": {}}
+    library = {"macros": {}, "sites": {}, "header": {}, "comments": []}
     stack = []
     ended = False
     layer = None
@@ -44,6 +44,9 @@ def parse_lef(text):
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if not line:
+            continue
+        if line.startswith("#"):
+            library["comments"].append((number, line))
             continue
         if ended:
             raise LefError(f"line {number} after END LIBRARY: {raw!r}")
@@ -195,7 +198,8 @@ def views(generated, cell_names):
         assert lef.is_file(), f"{lef} missing"
         library = parse_lef(lef.read_text())
         assert list(library["macros"]) == [name], f"{lef}: macros {list(library['macros'])}"
-        out[name] = {"layout": read_gds(gds, name), "macro": library["macros"][name]}
+        out[name] = {"layout": read_gds(gds, name), "macro": library["macros"][name],
+                     "comments": library["comments"]}
     return out
 
 
@@ -295,6 +299,13 @@ def test_site(generated, numbers):
     site = library["sites"]["ovSite"]
     assert site["size"] == (numbers["site_width"], numbers["height"])
     assert site["class"] == "CORE"
+
+
+def test_lef_names_its_generator(views, generated):
+    firsts = [view["comments"][:1] for view in views.values()]
+    firsts.append(parse_lef((generated / "lef" / "ovSite.lef").read_text())["comments"][:1])
+    for first in firsts:
+        assert first and first[0][0] == 1 and "ovgen" in first[0][1]
 
 
 def test_row_cells_sit_on_the_site(views):
