@@ -1,5 +1,7 @@
 #include "geom.h"
 
+#include "../template/slice.h"
+
 #include <algorithm>
 #include <array>
 #include <set>
@@ -7,11 +9,13 @@
 
 namespace geom {
 
+static_assert(slice::dbu_per_um == 1000, "um_text prints three decimals");
+
 std::string um_text(int64_t nm) {
     std::string sign = nm < 0 ? "-" : "";
     uint64_t magnitude = nm < 0 ? -static_cast<uint64_t>(nm) : static_cast<uint64_t>(nm);
-    std::string out = sign + std::to_string(magnitude / 1000);
-    std::string fraction = std::to_string(1000 + magnitude % 1000).substr(1);
+    std::string out = sign + std::to_string(magnitude / slice::dbu_per_um);
+    std::string fraction = std::to_string(slice::dbu_per_um + magnitude % slice::dbu_per_um).substr(1);
     while (!fraction.empty() && fraction.back() == '0') fraction.pop_back();
     if (!fraction.empty()) out += "." + fraction;
     return out;

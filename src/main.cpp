@@ -52,7 +52,8 @@ void print_template() {
 }
 
 // Writes into hidden temporaries beside the targets; commit() renames them all at the end, after
-// every target has been found replaceable, so a failure leaves the folder as it was.
+// every target has been found replaceable, so a failure before commit() leaves the folder as it
+// was. A rename that fails inside commit() leaves the earlier targets replaced.
 class Output {
 public:
     void add(const fs::path& target, const std::string& text) {
