@@ -9,11 +9,27 @@ HEADERS := $(wildcard src/*.h src/*/*.h template/*.h)
 OBJECTS := $(patsubst src/%.cpp,build/obj/%.o,$(SOURCES))
 OVGEN := build/bin/ovgen
 
-.PHONY: all ovgen cells signoff test views clean
+CHAR_SOURCES := $(wildcard char/*.cpp)
+CHAR_HEADERS := $(wildcard char/*.h)
+CHAR_OBJECTS := $(patsubst char/%.cpp,build/obj/char/%.o,$(CHAR_SOURCES))
+OVCHAR := build/bin/ovchar
 
-all: cells signoff
+# truth benches: each slice with the bare core nodes of S and CO (! for the complement)
+TRUTH_CELLS := ov_fa_mirror_1
+TRUTH_CORE_ov_fa_mirror_1 := --core-s '!sn' --core-co '!con'
+TRUTH_DECKS := $(TRUTH_CELLS:%=build/benches/truth_%.sp)
+
+.PHONY: all ovgen ovchar cells benches signoff test views clean
+
+all: cells benches signoff
 
 ovgen: $(OVGEN)
+
+ovchar: $(OVCHAR)
+
+build/obj/char/%.o: char/%.cpp $(CHAR_HEADERS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -c $< -o $@
 
 build/obj/%.o: src/%.cpp $(HEADERS)
 	@mkdir -p $(dir $@)
@@ -23,18 +39,29 @@ $(OVGEN): $(OBJECTS)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $(OBJECTS) -o $@
 
+$(OVCHAR): $(CHAR_OBJECTS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(CHAR_OBJECTS) -o $@
+
 cells: $(OVGEN)
 	$(OVGEN) --out build all
 
-signoff: cells
+build/benches/truth_%.sp: benches/truth.sp.in $(OVCHAR) Makefile
+	@mkdir -p $(dir $@)
+	$(OVCHAR) truth --cell $* $(TRUTH_CORE_$*) --template $< --out $@
+
+benches: $(TRUTH_DECKS)
+
+signoff: cells benches
 	signoff run signoff/ovadder.toml
 
-test: $(OVGEN)
+test: $(OVGEN) $(OVCHAR)
 	$(PYTHON) -m pytest -q tests
 
-views: cells
+views: cells benches
 	mkdir -p lef
 	cp build/lef/*.lef lef/
+	cp $(TRUTH_DECKS) benches/
 
 clean:
 	rm -rf build
