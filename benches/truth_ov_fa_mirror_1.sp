@@ -197,11 +197,20 @@ while k < 56
   let k = k + 1
 end
 
+* a core level is printed only once a step has read it
 echo "steps = $&k"
 echo "failed_steps = $&failed"
-echo "core_s_low_max = $&core_s_low_max"
-echo "core_s_high_min = $&core_s_high_min"
-echo "core_co_low_max = $&core_co_low_max"
-echo "core_co_high_min = $&core_co_high_min"
+if core_s_low_max > -1e3
+  echo "core_s_low_max = $&core_s_low_max"
+end
+if core_s_high_min < 1e3
+  echo "core_s_high_min = $&core_s_high_min"
+end
+if core_co_low_max > -1e3
+  echo "core_co_low_max = $&core_co_low_max"
+end
+if core_co_high_min < 1e3
+  echo "core_co_high_min = $&core_co_high_min"
+end
 .endc
 .end

@@ -1,7 +1,9 @@
 // ovchar: writes the ngspice decks of the ovadder benches from their templates.
+#include <cctype>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -34,37 +36,49 @@ std::string read(const fs::path& path) {
 // written beside the target and renamed, so a failed run leaves no half deck
 void write(const fs::path& path, const std::string& text) {
     fs::path part = path.parent_path() / ("." + path.filename().string() + ".part");
+    std::error_code error;
+    if (fs::exists(part, error) && !fs::is_regular_file(part, error)) {
+        throw Failure(part.string() + " is in the way");
+    }
+    bool written = false;
     {
         std::ofstream file(part, std::ios::binary | std::ios::trunc);
-        if (!file) throw Failure("cannot write " + path.string());
-        file << text;
-        file.close();
-        if (!file) throw Failure("cannot write " + path.string());
+        if (file) {
+            file << text;
+            file.close();
+            written = static_cast<bool>(file);
+        }
     }
-    std::error_code error;
-    fs::rename(part, path, error);
-    if (error) {
+    if (written) fs::rename(part, path, error);
+    if (!written || error) {
         fs::remove(part, error);
         throw Failure("cannot write " + path.string());
     }
 }
 
+bool is_name(const std::string& text) {
+    bool good = !text.empty();
+    for (char c : text) good = good && (std::isalnum(static_cast<unsigned char>(c)) || c == '_');
+    return good;
+}
+
 int truth_deck(const std::vector<std::string>& args) {
     truth::Bench bench;
     std::string template_file, out, core_s, core_co;
-    for (size_t i = 0; i < args.size(); ++i) {
+    std::map<std::string, std::string*> options{{"--cell", &bench.cell},       {"--core-s", &core_s},
+                                                {"--core-co", &core_co},       {"--template", &template_file},
+                                                {"--out", &out}};
+    for (size_t i = 0; i < args.size(); i += 2) {
+        auto option = options.find(args[i]);
+        if (option == options.end()) throw Failure("unknown option '" + args[i] + "'");
         if (i + 1 >= args.size() || args[i + 1].empty()) throw Failure(args[i] + " needs a value");
-        const std::string& value = args[++i];
-        if (args[i - 1] == "--cell") bench.cell = value;
-        else if (args[i - 1] == "--core-s") core_s = value;
-        else if (args[i - 1] == "--core-co") core_co = value;
-        else if (args[i - 1] == "--template") template_file = value;
-        else if (args[i - 1] == "--out") out = value;
-        else throw Failure("unknown option '" + args[i - 1] + "'");
+        if (!option->second->empty()) throw Failure(args[i] + " given twice");
+        *option->second = args[i + 1];
     }
-    if (bench.cell.empty() || core_s.empty() || core_co.empty() || template_file.empty() || out.empty()) {
-        throw Failure(std::string("truth needs every option; ") + usage);
+    for (const auto& [name, value] : options) {
+        if (value->empty()) throw Failure("truth needs " + name + "; " + usage);
     }
+    if (!is_name(bench.cell)) throw Failure("cell '" + bench.cell + "' is no cell name");
     try {
         bench.core_s = truth::parse_core_node(core_s);
         bench.core_co = truth::parse_core_node(core_co);

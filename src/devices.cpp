@@ -13,6 +13,11 @@ bool is_contacted(const Mos& mos, int diffusion) {
     return mos.contacted.empty() || mos.contacted.at(diffusion);
 }
 
+Reach reach(const Mos& mos, int diffusion) {
+    if (!is_contacted(mos, diffusion)) return Reach::none;
+    return mos.reach.empty() ? Reach::column : mos.reach.at(diffusion);
+}
+
 // length of one diffusion along x
 int64_t diffusion_length(const Mos& mos, int diffusion) {
     bool end = diffusion == 0 || diffusion == mos.fingers;
@@ -33,8 +38,10 @@ int fill_contacts(Cell& cell, const Rect& region, const std::string& net) {
     int64_t nx = region.width() < Cnt_a ? 0 : (region.width() - Cnt_a) / pitch + 1;
     int64_t ny = region.height() < Cnt_a ? 0 : (region.height() - Cnt_a) / pitch + 1;
     if (nx == 0 || ny == 0) throw std::logic_error(cell.name() + ": no room for a contact");
-    int64_t x0 = region.x0 + (region.width() - (nx * pitch - Cnt_b)) / 2;
-    int64_t y0 = region.y0 + (region.height() - (ny * pitch - Cnt_b)) / 2;
+    // centred in the region, rounded down onto the drawing grid
+    auto snap = [](int64_t v) { return v - ((v % grid) + grid) % grid; };
+    int64_t x0 = snap(region.x0 + (region.width() - (nx * pitch - Cnt_b)) / 2);
+    int64_t y0 = snap(region.y0 + (region.height() - (ny * pitch - Cnt_b)) / 2);
     for (int64_t i = 0; i < nx; ++i) {
         for (int64_t j = 0; j < ny; ++j) {
             int64_t x = x0 + i * pitch;
@@ -47,8 +54,12 @@ int fill_contacts(Cell& cell, const Rect& region, const std::string& net) {
 
 PlacedMos draw_mos(Cell& cell, const Mos& mos) {
     if (mos.fingers < 1) throw std::logic_error(cell.name() + ": a device needs a finger");
-    if (static_cast<int>(mos.nets.size()) != mos.fingers + 1) {
-        throw std::logic_error(cell.name() + ": one net per diffusion");
+    if (static_cast<int>(mos.nets.size()) != mos.fingers + 1 ||
+        (!mos.reach.empty() && static_cast<int>(mos.reach.size()) != mos.fingers + 1)) {
+        throw std::logic_error(cell.name() + ": one net and one reach per diffusion");
+    }
+    if (!mos.gates.empty() && static_cast<int>(mos.gates.size()) != mos.fingers) {
+        throw std::logic_error(cell.name() + ": one gate net per finger");
     }
     if (mos.w < Cnt_a + 2 * Cnt_c) throw std::logic_error(cell.name() + ": device too narrow to contact");
 
@@ -61,8 +72,16 @@ PlacedMos draw_mos(Cell& cell, const Mos& mos) {
 
     for (int d = 0; d <= mos.fingers; ++d) {
         int64_t length = diffusion_length(mos, d);
-        if (is_contacted(mos, d)) {
-            int64_t left = d == 0 ? x + Cnt_c : x + Cnt_f;
+        int64_t left = d == 0 ? x + Cnt_c : x + Cnt_f;
+        Reach where = reach(mos, d);
+        out.contacts.push_back(Rect{});
+        if (where == Reach::bottom || where == Reach::top) {
+            int64_t bottom = where == Reach::bottom ? y0 + Cnt_c : y1 - Cnt_c - Cnt_a;
+            Rect contact{left, bottom, left + Cnt_a, bottom + Cnt_a};
+            cell.add(Cont, contact, mos.nets[d]);
+            out.contacts.back() = contact;
+            out.diffusion_metal.push_back(Rect{});
+        } else if (where == Reach::column) {
             Rect column{left, y0 + Cnt_c, left + Cnt_a, y1 - Cnt_c};
             fill_contacts(cell, column, mos.nets[d]);
             int64_t rows = (column.height() - Cnt_a) / (Cnt_a + Cnt_b) + 1;
@@ -77,7 +96,7 @@ PlacedMos draw_mos(Cell& cell, const Mos& mos) {
         x += length;
         if (d < mos.fingers) {
             Rect gate{x, y0 - Gat_c, x + mos.l, y1 + Gat_c};
-            cell.add(GatPoly, gate, mos.gate);
+            cell.add(GatPoly, gate, mos.gates.empty() ? mos.gate : mos.gates[d]);
             out.gates.push_back(gate);
             x += mos.l;
         }

@@ -12,6 +12,11 @@ using geom::Cell;
 using geom::Point;
 using geom::Rect;
 
+// Where a contacted diffusion has its contacts: a full column under a Metal1 strip, or a single
+// contact at the bottom or top edge whose Metal1 the cell draws. None keeps the contacted
+// length with no contact in it.
+enum class Reach { column, bottom, top, none };
+
 struct Mos {
     int64_t w = 0;
     int64_t l = 0;
@@ -20,12 +25,15 @@ struct Mos {
     std::vector<bool> contacted;       // one per diffusion, left to right; empty means all
     std::vector<std::string> nets;     // one per diffusion
     std::string gate;
+    std::vector<Reach> reach;          // one per diffusion; empty means a column wherever contacted
+    std::vector<std::string> gates;    // one per finger, in place of gate
 };
 
 struct PlacedMos {
     Rect active;
     std::vector<Rect> gates;             // GatPoly over the channel and its end caps
-    std::vector<Rect> diffusion_metal;   // Metal1 over each contacted diffusion; empty box if none
+    std::vector<Rect> diffusion_metal;   // Metal1 over each contact column; empty box if none
+    std::vector<Rect> contacts;          // the single contact of a bottom or top diffusion; else empty
 };
 
 // Activ length along x of a device as it would be drawn.

@@ -43,15 +43,25 @@ struct Band {
 Band nmos_band();
 Band pmos_band();
 
-// the ptap1 and ntap1 ties of a tap column whose left edge is at x
-void tap_column(geom::Cell& cell, int64_t x);
+// the ptap1 and ntap1 ties of a tap column whose left edge is at x; the well tie starts
+// well_inset from that edge
+void tap_column(geom::Cell& cell, int64_t x, int64_t well_inset);
 
 // a Metal1 pin: the metal, its pin shape and its label
 void metal1_pin(geom::Cell& cell, const geom::Rect& rect, const std::string& net);
+
+// frame shared by the adder slices: one bit pitch wide with the tap column at its left edge,
+// rails, NWell and pSD flush with both sides, CI and CO on the carry track from the edges to the
+// given x, and the ports A B CI S CO VDD VSS
+void slice_frame(View& view, int64_t ci_end, int64_t co_start);
+
+// Via1 with a Metal1 landing long along x, and a Metal2 landing long along y or along x
+void via1(geom::Cell& cell, const geom::Point& centre, const std::string& net, bool m2_along_x = false);
 
 View tap_1();
 View fill_1();
 View fill_2();
 View inv_1();
+View fa_mirror_1();
 
 }  // namespace cells

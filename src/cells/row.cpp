@@ -47,7 +47,7 @@ void row_frame(View& view, int sites, bool psd_band) {
 // ptap1 on the VSS rail and ntap1 under the VDD rail. The PMOS pSD band must stop at both sides
 // of the column so that the well tie's N+ stays clear of it, while the substrate tie's pSD runs
 // to both sides so that abutted columns share one piece.
-void tap_column(geom::Cell& cell, int64_t x) {
+void tap_column(geom::Cell& cell, int64_t x, int64_t well_inset) {
     int64_t inset = (rule::Act_b + 1) / 2;
     int64_t x0 = x + inset;
     int64_t x1 = x + slice::tap_width - inset;
@@ -62,9 +62,9 @@ void tap_column(geom::Cell& cell, int64_t x) {
     cell.add(Metal1, Rect{low.x0, slice::vss_rail_y, low.x1, low.y1 + rule::M1_c1}, "VSS");
 
     // well tie: one row of contacts at the bottom of its diffusion
-    Rect ntap{x0, slice::ntap_bottom, x1, slice::ntap_top};
+    Rect ntap{x + well_inset, slice::ntap_bottom, x1, slice::ntap_top};
     cell.add(Activ, ntap, "VDD");
-    Rect high{x0 + rule::Cnt_c, ntap.y0 + rule::Cnt_c, x1 - rule::Cnt_c,
+    Rect high{ntap.x0 + rule::Cnt_c, ntap.y0 + rule::Cnt_c, x1 - rule::Cnt_c,
               ntap.y0 + rule::Cnt_c + rule::Cnt_a};
     devices::fill_contacts(cell, high, "VDD");
     cell.add(Metal1, Rect{high.x0, high.y0 - rule::M1_c1, high.x1, slice::vdd_rail_y}, "VDD");

@@ -43,6 +43,9 @@ inline std::string lef_name(const Layer& layer) {
 
 namespace rule {
 
+// drawing grid
+constexpr int64_t grid = 5;
+
 // NWell
 constexpr int64_t NW_a = 620;   // width
 constexpr int64_t NW_b = 620;   // space
@@ -87,12 +90,14 @@ constexpr int64_t M1_c1 = 50;   // end cap enclosure of Cont
 constexpr int64_t M1_d_area = 90000;  // area in nm2
 
 // Via1 and Metal2
-constexpr int64_t V1_a = 190;
-constexpr int64_t V1_b = 220;
-constexpr int64_t V1_c1 = 50;
-constexpr int64_t M2_a = 200;
-constexpr int64_t M2_b = 210;
-constexpr int64_t M2_c1 = 50;
+constexpr int64_t V1_a = 190;   // width, exact
+constexpr int64_t V1_b = 220;   // space
+constexpr int64_t V1_c = 10;    // Metal1 enclosure
+constexpr int64_t V1_c1 = 50;   // Metal1 endcap enclosure
+constexpr int64_t M2_a = 200;   // width
+constexpr int64_t M2_b = 210;   // space
+constexpr int64_t M2_c = 5;     // enclosure of Via1
+constexpr int64_t M2_c1 = 50;   // endcap enclosure of Via1
 
 }  // namespace rule
 }  // namespace sg13g2

@@ -13,7 +13,7 @@ void print_rect(const char* what, int index, const geom::Rect& r) {
 
 void try_width(int64_t w) {
     geom::Cell scratch("scratch");
-    devices::Mos mos{w, 130, 1, {0, 0}, {}, {"S", "D"}, "G"};
+    devices::Mos mos{w, 130, 1, {0, 0}, {}, {"S", "D"}, "G", {}, {}};
     try {
         devices::draw_mos(scratch, mos);
         std::printf("width %lld accepted\n", static_cast<long long>(w));
@@ -32,7 +32,7 @@ int main(int argc, char** argv) {
 
     // three fingers: contacted end, uncontacted shared, contacted shared, contacted end
     geom::Cell cell("mos");
-    devices::Mos mos{1000, 150, 3, {1000, 2000}, {true, false, true, true}, {"S", "X", "D", "S"}, "G"};
+    devices::Mos mos{1000, 150, 3, {1000, 2000}, {true, false, true, true}, {"S", "X", "D", "S"}, "G", {}, {}};
     std::printf("length %lld\n", static_cast<long long>(devices::mos_length(mos)));
     auto placed = devices::draw_mos(cell, mos);
     print_rect("active", 0, placed.active);
@@ -49,7 +49,7 @@ int main(int argc, char** argv) {
     // one net short of the diffusions
     geom::Cell scratch("scratch");
     try {
-        devices::draw_mos(scratch, devices::Mos{500, 130, 2, {0, 0}, {}, {"S", "D"}, "G"});
+        devices::draw_mos(scratch, devices::Mos{500, 130, 2, {0, 0}, {}, {"S", "D"}, "G", {}, {}});
         std::printf("nets accepted\n");
     } catch (const std::logic_error&) {
         std::printf("nets refused\n");

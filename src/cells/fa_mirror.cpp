@@ -1,0 +1,313 @@
+// ov_fa_mirror_1: the 28-transistor mirror adder as one bit slice.
+//
+// Three diffusion strips run left to right: the carry core, the sum core and the two output
+// inverters. Every core diffusion has a single contact at its bottom or top edge, which leaves
+// a Metal1 level free inside each device row: the NMOS row carries the X link and the SN link,
+// the PMOS row the Y link and the CON route. CI, A and B run on three tracks between the rows.
+// Metal2 only jumps between the rows and hops over a rail strap, clear of the A and B tracks,
+// and S jumps on its own track.
+#include "../../template/slice.h"
+#include "../devices.h"
+#include "cells.h"
+
+namespace cells {
+
+using namespace sg13g2;
+using namespace sg13g2::rule;
+using devices::Reach;
+using geom::Point;
+using geom::Rect;
+
+namespace {
+
+// Device rows. Away from the tap column the nearest pSD below the NMOS is the substrate tie of
+// the flipped row beyond the VSS rail, which reaches 0.18 um past the rail's centre line, so
+// the NMOS start lower than in the row cells.
+constexpr int64_t n_bottom = -slice::psd_tie_bottom + pSD_j;
+constexpr int64_t p_top = slice::psd_pmos_top - pSD_i;
+constexpr int64_t core_wn = 640;
+constexpr int64_t core_wp = 960;
+constexpr int64_t n_top = n_bottom + core_wn;
+constexpr int64_t p_bottom = p_top - core_wp;
+constexpr int64_t out_n_top = n_bottom + slice::drive1_wn;
+constexpr int64_t out_p_bottom = p_top - slice::drive1_wp;
+
+// Metal1 levels, as centre lines
+constexpr int64_t half_cont = Cnt_a / 2;
+constexpr int64_t low = n_bottom + Cnt_c + half_cont;
+constexpr int64_t n_link = n_top - Cnt_c - half_cont;
+constexpr int64_t p_link = p_bottom + Cnt_c + half_cont;
+constexpr int64_t high = p_top - Cnt_c - half_cont;
+
+// input tracks, far enough apart that a router's Via1 landing fits on any of them
+constexpr int64_t landing_half = V1_a / 2 + V1_c;
+constexpr int64_t ci_track = n_top + Cnt_e + half_cont;
+constexpr int64_t a_track = ci_track + half_cont + M1_b + landing_half;
+constexpr int64_t b_track = a_track + half_cont + M1_b + landing_half;
+
+// inputs of the output inverters, whose devices are taller
+constexpr int64_t sn_track = out_n_top + Cnt_e + half_cont;
+constexpr int64_t con_track = out_p_bottom - Cnt_e - half_cont;
+
+// Metal1 islands under a Via1 reach this far from the rails, which gives them the area of M1.d
+constexpr int64_t island_bottom = slice::vss_rail_y + slice::rail_width / 2 + M1_b;
+constexpr int64_t island_top = slice::vdd_rail_y - slice::rail_width / 2 - M1_b;
+constexpr int64_t island_width = 300;
+
+// the output drains' bar, wide enough for a router's Via1 landing
+constexpr int64_t output_bar = 230;
+
+// a gate contact's pad shifted by this much still covers its gate, and clears a neighbour
+// across an uncontacted diffusion
+constexpr int64_t pad_shift = half_cont + Cnt_d - slice::channel_length / 2;
+
+static_assert(low + half_cont + M1_b <= n_link - half_cont, "NMOS contacts at both edges");
+static_assert(p_link + half_cont + M1_b <= high - half_cont, "PMOS contacts at both edges");
+static_assert(n_link + half_cont + M1_b <= ci_track - half_cont, "CI track clear of the NMOS link");
+static_assert(b_track + half_cont + Cnt_e <= p_bottom, "B contacts clear of the PMOS");
+static_assert(b_track + landing_half + M1_b <= p_link - half_cont, "B landing clear of the PMOS link");
+static_assert(sn_track + half_cont + M1_b <= con_track - half_cont, "inverter inputs apart");
+
+int64_t centre_x(const Rect& r) { return (r.x0 + r.x1) / 2; }
+
+// One diffusion strip of a row: a net and a contact reach for each diffusion, a gate net for
+// each finger. A diffusion in `tight` gets no room for a contact.
+devices::PlacedMos strip(geom::Cell& cell, int64_t x, int64_t y, int64_t w,
+                         const std::vector<std::string>& nets, const std::vector<Reach>& reach,
+                         const std::vector<std::string>& gates, const std::vector<int>& tight = {}) {
+    devices::Mos mos;
+    mos.w = w;
+    mos.l = slice::channel_length;
+    mos.fingers = static_cast<int>(gates.size());
+    mos.origin = {x, y};
+    mos.nets = nets;
+    mos.gates = gates;
+    mos.reach = reach;
+    mos.contacted.assign(nets.size(), true);
+    for (int d : tight) mos.contacted.at(d) = false;
+    return devices::draw_mos(cell, mos);
+}
+
+// Metal1 over a single contact, with its endcaps along x
+void bar(geom::Cell& cell, const Rect& contact, const std::string& net) {
+    cell.add(Metal1, contact.grown(M1_c1, 0), net);
+}
+
+// a single contact tied to the rail below or above it
+void to_vss(geom::Cell& cell, const Rect& contact) {
+    cell.add(Metal1, Rect{contact.x0 - M1_c1, slice::vss_rail_y, contact.x1 + M1_c1, contact.y1}, "VSS");
+}
+
+void to_vdd(geom::Cell& cell, const Rect& contact) {
+    cell.add(Metal1, Rect{contact.x0 - M1_c1, contact.y0, contact.x1 + M1_c1, slice::vdd_rail_y}, "VDD");
+}
+
+// Metal1 along a row of single contacts at one height
+void link(geom::Cell& cell, const Rect& first, const Rect& last, const std::string& net) {
+    cell.add(Metal1, Rect{first.x0 - M1_c1, first.y0, last.x1 + M1_c1, first.y1}, net);
+}
+
+// A Metal1 island under a Via1, stretched from its contact toward the nearer rail for area
+Rect island(const Rect& contact, bool below) {
+    int64_t cx = centre_x(contact);
+    int64_t half = island_width / 2;
+    return below ? Rect{cx - half, island_bottom, cx + half, contact.y1}
+                 : Rect{cx - half, contact.y0, cx + half, island_top};
+}
+
+// Cont and its GatPoly pad on a gate at height y, shifted along x by shift; the Metal1 over
+// it is the track's. Returns the contact.
+Rect gate_contact(geom::Cell& cell, const Rect& gate, int64_t shift, int64_t y, const std::string& net) {
+    Rect contact = geom::centred(centre_x(gate) + shift, y, Cnt_a, Cnt_a);
+    cell.add(Cont, contact, net);
+    cell.add(GatPoly, contact.grown(Cnt_d), net);
+    return contact;
+}
+
+// Metal1 along an input track from the first contact on it to the last
+Rect track(geom::Cell& cell, const std::vector<Rect>& contacts, const std::string& net) {
+    int64_t x0 = contacts.front().x0, x1 = contacts.front().x1;
+    for (const auto& c : contacts) {
+        x0 = std::min(x0, c.x0);
+        x1 = std::max(x1, c.x1);
+    }
+    const Rect& c = contacts.front();
+    Rect metal{x0 - M1_c1, c.y0, x1 + M1_c1, c.y1};
+    cell.add(Metal1, metal, net);
+    return metal;
+}
+
+// NMOS and PMOS gates of a column joined across the gap between the rows
+void join(geom::Cell& cell, const Rect& n_gate, const Rect& p_gate, const std::string& net) {
+    cell.add(GatPoly, Rect{n_gate.x0, n_gate.y1, n_gate.x1, p_gate.y0}, net);
+}
+
+// Metal2 from one Via1 straight to another
+void jumper(geom::Cell& cell, const Point& from, const Point& to, const std::string& net) {
+    bool along_x = from.y == to.y;
+    via1(cell, from, net, along_x);
+    via1(cell, to, net, along_x);
+    int64_t half = (V1_a + 2 * M2_c) / 2;
+    int64_t end = V1_a / 2 + M2_c1;
+    if (along_x) {
+        cell.add(Metal2, Rect{std::min(from.x, to.x) - end, from.y - half, std::max(from.x, to.x) + end,
+                              from.y + half}, net);
+    } else {
+        cell.add(Metal2, Rect{from.x - half, std::min(from.y, to.y) - end, from.x + half,
+                              std::max(from.y, to.y) + end}, net);
+    }
+}
+
+// where a Via1 sits in the island of a single contact: against the contact's far edge
+int64_t via_y(const Rect& contact, bool below) {
+    int64_t inset = V1_a / 2 + V1_c;
+    return below ? contact.y1 - inset : contact.y0 + inset;
+}
+
+}  // namespace
+
+View fa_mirror_1() {
+    View view;
+    view.cell = std::make_unique<geom::Cell>("ov_fa_mirror_1");
+    geom::Cell& cell = *view.cell;
+    const Reach top = Reach::top, bottom = Reach::bottom, bare = Reach::none;
+
+    // carry core: X -B- VSS -A- X -CI- CON -B- N1 -A- VSS
+    int64_t x = slice::tap_width + pSD_c;
+    std::vector<std::string> carry_gates{"B", "A", "CI", "B", "A"};
+    auto cn = strip(cell, x, n_bottom, core_wn, {"X", "VSS", "X", "CON", "N1", "VSS"},
+                    {top, bottom, top, top, bare, bottom}, carry_gates, {4});
+    auto cp = strip(cell, x, p_bottom, core_wp, {"Y", "VDD", "Y", "CON", "P1", "VDD"},
+                    {bottom, top, bottom, bottom, bare, top}, carry_gates, {4});
+
+    // sum core: SN -CI- N3 -B- N2 -A- VSS -CI- Z -B- VSS -A- Z -CON- SN
+    x = cn.active.x1 + Act_b;
+    std::vector<std::string> sum_gates{"CI", "B", "A", "CI", "B", "A", "CON"};
+    auto sn = strip(cell, x, n_bottom, core_wn, {"SN", "N3", "N2", "VSS", "Z", "VSS", "Z", "SN"},
+                    {top, bare, bare, bottom, bottom, bottom, bottom, top}, sum_gates, {2});
+    auto sp = strip(cell, x, p_bottom, core_wp, {"SN", "P3", "P2", "VDD", "W", "VDD", "W", "SN"},
+                    {top, bare, bare, top, top, top, top, top}, sum_gates, {2});
+
+    // output inverters, S -SN- VSS -CON- CO, with the S contacts under the S track
+    x = slice::pin_s_x - Cnt_a / 2 - Cnt_c;
+    std::vector<std::string> out_gates{"SN", "CON"};
+    auto on = strip(cell, x, n_bottom, slice::drive1_wn, {"S", "VSS", "CO"},
+                    {Reach::column, bottom, Reach::column}, out_gates);
+    auto op = strip(cell, x, out_p_bottom, slice::drive1_wp, {"S", "VDD", "CO"},
+                    {top, top, Reach::column}, out_gates);
+
+    for (size_t g = 0; g < cn.gates.size(); ++g) join(cell, cn.gates[g], cp.gates[g], carry_gates[g]);
+    for (size_t g = 0; g < sn.gates.size(); ++g) join(cell, sn.gates[g], sp.gates[g], sum_gates[g]);
+    for (size_t g = 0; g < on.gates.size(); ++g) join(cell, on.gates[g], op.gates[g], out_gates[g]);
+
+    // rails
+    for (int d : {1, 5}) {
+        to_vss(cell, cn.contacts[d]);
+        to_vdd(cell, cp.contacts[d]);
+    }
+    for (int d : {3, 5}) {
+        to_vss(cell, sn.contacts[d]);
+        to_vdd(cell, sp.contacts[d]);
+    }
+    to_vss(cell, on.contacts[1]);
+    to_vdd(cell, op.contacts[1]);
+
+    // X and Y linked inside their rows, over the rail contact between them
+    link(cell, cn.contacts[0], cn.contacts[2], "X");
+    link(cell, cp.contacts[0], cp.contacts[2], "Y");
+
+    // Z and W hop over the rail strap between them on Metal2
+    for (int d : {4, 6}) {
+        cell.add(Metal1, island(sn.contacts[d], true), "Z");
+        cell.add(Metal1, island(sp.contacts[d], false), "W");
+    }
+    jumper(cell, {centre_x(sn.contacts[4]), via_y(sn.contacts[4], true)},
+           {centre_x(sn.contacts[6]), via_y(sn.contacts[6], true)}, "Z");
+    jumper(cell, {centre_x(sp.contacts[4]), via_y(sp.contacts[4], false)},
+           {centre_x(sp.contacts[6]), via_y(sp.contacts[6], false)}, "W");
+
+    // inputs, each on its track between the rows; a pad beside an uncontacted diffusion is
+    // shifted away from the neighbouring gate
+    std::vector<Rect> ci{gate_contact(cell, cn.gates[2], 0, ci_track, "CI"),
+                         gate_contact(cell, sn.gates[0], 0, ci_track, "CI"),
+                         gate_contact(cell, sn.gates[3], pad_shift, ci_track, "CI")};
+    std::vector<Rect> a{gate_contact(cell, cn.gates[1], 0, a_track, "A"),
+                        gate_contact(cell, cn.gates[4], pad_shift, a_track, "A"),
+                        gate_contact(cell, sn.gates[2], pad_shift, a_track, "A"),
+                        gate_contact(cell, sn.gates[5], 0, a_track, "A")};
+    std::vector<Rect> b{gate_contact(cell, cn.gates[0], 0, b_track, "B"),
+                        gate_contact(cell, cn.gates[3], -pad_shift, b_track, "B"),
+                        gate_contact(cell, sn.gates[1], -pad_shift, b_track, "B"),
+                        gate_contact(cell, sn.gates[4], 0, b_track, "B")};
+    Rect a_metal = track(cell, a, "A");
+    track(cell, b, "B");
+
+    // CI comes in on the carry track and steps down to its own in the tap column
+    Rect ci_metal = track(cell, ci, "CI");
+    int64_t ci_step = slice::tap_width / 2;
+    int64_t half = M1_a / 2;
+    cell.add(Metal1, Rect{ci_step, ci_metal.y0, ci_metal.x0, ci_metal.y1}, "CI");
+    cell.add(Metal1, Rect{ci_step, ci_metal.y0, ci_step + M1_a, slice::carry_y + half}, "CI");
+
+    // operand pins: a Via1 landing on the track under the router's Metal2 track
+    metal1_pin(cell, geom::centred(slice::pin_a_x, a_track, V1_a + 2 * V1_c1, V1_a + 2 * V1_c), "A");
+    metal1_pin(cell, geom::centred(slice::pin_b_x, b_track, V1_a + 2 * V1_c1, V1_a + 2 * V1_c), "B");
+
+    // CON: the carry drains are joined on Metal2 just clear of the A track. The PMOS row takes
+    // CON to the sum core's CON gate, where it comes down, clear of the end of the A track, to a
+    // track between the rows that goes on to the CO inverter.
+    const Rect& con_n = cn.contacts[3];
+    const Rect& con_p = cp.contacts[3];
+    int64_t m2_half = (V1_a + 2 * M2_c) / 2;
+    int64_t con_x = std::max(centre_x(con_n), slice::pin_a_x + M2_a / 2 + M2_b + m2_half);
+    bar(cell, con_n, "CON");
+    cell.add(Metal1, Rect{con_x - island_width / 2, island_bottom, con_x + island_width / 2, con_n.y1}, "CON");
+    jumper(cell, {con_x, n_link}, {con_x, p_link}, "CON");
+
+    Rect con_sum = gate_contact(cell, sn.gates[6], 0, con_track, "CON");
+    int64_t drop = std::max(a_metal.x1 + M1_b, con_sum.x0 - M1_a);
+    cell.add(Metal1, Rect{con_p.x0 - M1_c1, con_p.y0, drop + M1_a, con_p.y1}, "CON");
+    cell.add(Metal1, Rect{drop, con_sum.y0, drop + M1_a, con_p.y1}, "CON");
+
+    // The CO inverter's CON pad sits left of its gate to clear the CO bar; its Metal1 takes the
+    // endcaps above and below so that the track can end flush with the contact.
+    const Rect& co_column = on.diffusion_metal[2];
+    Rect con_out = gate_contact(cell, on.gates[1], -pad_shift, con_track, "CON");
+    cell.add(Metal1, Rect{drop, con_sum.y0, con_out.x1, con_sum.y1}, "CON");
+    cell.add(Metal1, con_out.grown(0, M1_c1), "CON");
+
+    // SN: both ends of the sum strip linked in the NMOS row and jumped to their PMOS contacts;
+    // from the right end it rises to a track into the S inverter
+    const Rect& sn_left = sn.contacts[0];
+    const Rect& sn_right = sn.contacts[7];
+    const Rect& w_right = sp.contacts[6];
+    int64_t sn_x = std::max(centre_x(sn_right), centre_x(w_right) + island_width + M1_b);
+    link(cell, sn_left, sn_right, "SN");
+    cell.add(Metal1, Rect{sn_right.x1, sn_right.y0, sn_x + island_width / 2, sn_right.y1}, "SN");
+    for (const auto& [p_contact, jx] : {std::pair{sp.contacts[0], centre_x(sn_left)}, std::pair{sp.contacts[7], sn_x}}) {
+        bar(cell, p_contact, "SN");
+        cell.add(Metal1, Rect{jx - island_width / 2, p_contact.y0, jx + island_width / 2, island_top}, "SN");
+        jumper(cell, {jx, n_link}, {jx, high}, "SN");
+    }
+    Rect sn_out = gate_contact(cell, on.gates[0], 0, sn_track, "SN");
+    int64_t rise = sn_x + island_width / 2 - M1_a;
+    cell.add(Metal1, Rect{rise, sn_right.y0, rise + M1_a, sn_out.y1}, "SN");
+    cell.add(Metal1, Rect{rise, sn_out.y0, sn_out.x1 + M1_c1, sn_out.y1}, "SN");
+
+    // S: its drains meet on Metal2 on the S track
+    const Rect& s_column = on.diffusion_metal[0];
+    const Rect& s_p = op.contacts[0];
+    Rect s_n{slice::pin_s_x - island_width / 2, s_column.y0, slice::pin_s_x + island_width / 2, s_column.y1};
+    metal1_pin(cell, s_n, "S");
+    cell.add(Metal1, Rect{slice::pin_s_x - island_width / 2, s_p.y0, slice::pin_s_x + island_width / 2, island_top}, "S");
+    jumper(cell, {slice::pin_s_x, s_n.y0 + V1_c + V1_a / 2}, {slice::pin_s_x, via_y(s_p, false)}, "S");
+
+    // CO: a bar over both drain columns, out to the right edge on the carry track
+    Rect co_bar{co_column.x0, co_column.y0, co_column.x0 + output_bar, op.diffusion_metal[2].y1};
+    cell.add(Metal1, co_bar, "CO");
+
+    slice_frame(view, ci_step + M1_a, co_bar.x0);
+    return view;
+}
+
+}  // namespace cells
