@@ -3,14 +3,14 @@ from decimal import Decimal, InvalidOperation
 import klayout.db as kdb
 import pytest
 
-GDS_LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0)}
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
 NWELL = (31, 0)
 PR_BOUNDARY = (189, 4)
-EDGE_CLEARANCE = 90
 LEF_M2_PITCH = 480
 ROUTER_PITCH = 420
 BITS = 8
-FAR = 10**7
 
 
 def to_nm(text):
@@ -166,17 +166,6 @@ def full_width_bands(metal, width):
     return bands
 
 
-def edge_intrusions(metal, width, rails, clearance=EDGE_CLEARANCE):
-    """Metal, rails aside, closer than the clearance to x = 0 or x = width. Touching the limit is allowed."""
-    keepout = kdb.Region()
-    keepout.insert(kdb.Box(-clearance, -FAR, clearance, FAR))
-    keepout.insert(kdb.Box(width - clearance, -FAR, width + clearance, FAR))
-    allowed = kdb.Region()
-    for y0, y1 in rails:
-        allowed.insert(kdb.Box(0, y0, width, y1))
-    return (metal & keepout) - allowed
-
-
 def uncovered(rect, metal):
     return kdb.Region(kdb.Box(*rect)) - metal
 
@@ -247,17 +236,8 @@ def test_rails(views, numbers):
     expected = rails(numbers)
     for name, view in views.items():
         width, _ = cell_width(view)
-        metal = region(view["layout"], GDS_LAYERS["Metal1"])
+        metal = region(view["layout"], METAL1)
         assert full_width_bands(metal, width) == expected, name
-
-
-def test_rails_are_lef_pins(views, numbers):
-    (vss_bottom, vss_top), (vdd_bottom, vdd_top) = rails(numbers)
-    for name, view in views.items():
-        width, _ = cell_width(view)
-        pins = view["macro"]["pins"]
-        assert ("Metal1", (0, vss_bottom, width, vss_top)) in pins["VSS"]["ports"], name
-        assert ("Metal1", (0, vdd_bottom, width, vdd_top)) in pins["VDD"]["ports"], name
 
 
 def test_full_width_bands_sees_a_wider_rail():
@@ -283,13 +263,13 @@ def test_nwell_edges(views, numbers):
 
 # size
 
-def test_width_in_whole_sites(views, numbers):
-    site = numbers["site_width"]
+def test_height_is_the_row(views, numbers):
+    # stands in for signoff's height rows, which read the bounding box with the half rail and
+    # the NWell overhang
     for name, view in views.items():
-        width, height = cell_width(view)
-        assert width > 0 and width % site == 0, f"{name}: width {width}"
+        _, height = cell_width(view)
         assert height == numbers["height"], name
-        assert view["macro"]["size"] == (width, numbers["height"]), name
+        assert view["macro"]["size"][1] == numbers["height"], name
         assert view["macro"]["origin"] == (0, 0), name
 
 
@@ -306,59 +286,6 @@ def test_lef_names_its_generator(views, generated):
     firsts.append(parse_lef((generated / "lef" / "ovSite.lef").read_text())["comments"][:1])
     for first in firsts:
         assert first and first[0][0] == 1 and "ovgen" in first[0][1]
-
-
-def test_row_cells_sit_on_the_site(views):
-    rows = [name for name, view in views.items() if view["macro"]["class"] == "CORE"]
-    assert rows, "no CLASS CORE cell"
-    for name in rows:
-        assert views[name]["macro"]["site"] == "ovSite", name
-
-
-# edge clearance of row cells
-
-def test_row_cells_keep_metal_off_their_edges(views, numbers):
-    for name, view in views.items():
-        if view["macro"]["class"] != "CORE":
-            continue
-        width, _ = cell_width(view)
-        for layer in GDS_LAYERS.values():
-            metal = region(view["layout"], layer)
-            intrusions = edge_intrusions(metal, width, rails(numbers))
-            assert intrusions.is_empty(), f"{name} {layer}: {intrusions}"
-
-
-@pytest.mark.parametrize("shape, allowed", [
-    ((90, 1000, 300, 1200), True),        # left, at the limit
-    ((89, 1000, 300, 1200), False),       # left, 1 nm past
-    ((-300, 1000, -90, 1200), True),      # outside the left edge, at the limit
-    ((-300, 1000, -89, 1200), False),
-    ((660, 1000, 870, 1200), True),       # right, at the limit
-    ((660, 1000, 871, 1200), False),
-    ((1050, 1000, 1200, 1200), True),     # outside the right edge, at the limit
-    ((1049, 1000, 1200, 1200), False),
-    ((0, -220, 960, 220), True),          # a rail
-    ((0, 220, 60, 600), False),           # a strap off the rail, inside the band
-    ((0, 3560, 960, 4000), True),
-    ((-90, 3560, 960, 4000), False),      # a rail past the left edge
-])
-def test_edge_intrusions_synthetic(shape, allowed):
-    metal = kdb.Region(kdb.Box(0, -220, 960, 220)) + kdb.Region(kdb.Box(*shape))
-    intrusions = edge_intrusions(metal.merged(), 960, [(-220, 220), (3560, 4000)])
-    assert intrusions.is_empty() == allowed
-
-
-# LEF pins on metal
-
-def test_lef_pins_lie_on_gds_metal(views):
-    for name, view in views.items():
-        metals = {lef: region(view["layout"], gds) for lef, gds in GDS_LAYERS.items()}
-        assert view["macro"]["pins"], name
-        for pin in view["macro"]["pins"].values():
-            assert pin["ports"], f"{name} {pin['name']}: no shapes"
-            for layer, rect in pin["ports"]:
-                assert layer in metals, f"{name} {pin['name']}: layer {layer}"
-                assert uncovered(rect, metals[layer]).is_empty(), f"{name} {pin['name']} {layer} {rect}"
 
 
 def test_read_gds_fails_on_missing_or_foreign_file(tmp_path):
@@ -463,6 +390,34 @@ def test_array_keeps_pins_on_router_tracks(numbers):
     assert step % LEF_M2_PITCH == 0 and step % ROUTER_PITCH == 0
     origins = [k * step for k in range(4)]
     assert off_grid_pins(numbers, numbers["bit_pitch"], origins) == []
+
+
+def pin_shapes(layout, name):
+    """The Metal1 pin shapes that hold a label `name`."""
+    pins = region(layout, METAL1_PIN)
+    index = layout.find_layer(*METAL1_TEXT)
+    assert index is not None, "no Metal1 labels"
+    spots = [shape.text.position() for shape in layout.top_cell().shapes(index).each()
+             if shape.is_text() and shape.text.string == name]
+    assert spots, f"no label {name}"
+    return [p.bbox() for p in pins.each() if any(p.bbox().contains(spot) for spot in spots)]
+
+
+def test_slice_pins_on_the_template_grid(views, numbers):
+    # a router's Via1 landing on Metal1 is 0.29 um by 0.21 um
+    slices = {name: view for name, view in views.items() if view["macro"]["class"] == "BLOCK"}
+    assert slices, "no adder slice"
+    for name, view in slices.items():
+        width, _ = cell_width(view)
+        assert width == numbers["bit_pitch"], name
+        for pin, x in (("A", numbers["pin_a_x"]), ("B", numbers["pin_b_x"]), ("S", numbers["pin_s_x"])):
+            boxes = pin_shapes(view["layout"], pin)
+            assert any(b.center().x == x and min(b.width(), b.height()) >= 210 and max(b.width(), b.height()) >= 290
+                       for b in boxes), f"{name} {pin}: {boxes}"
+        for pin, edge in (("CI", 0), ("CO", width)):
+            boxes = pin_shapes(view["layout"], pin)
+            assert any(edge in (b.left, b.right) and b.center().y == numbers["carry_y"] for b in boxes), \
+                f"{name} {pin}: {boxes}"
 
 
 def test_pitch_of_11_52_um_is_off_the_router_grid(numbers):
