@@ -37,9 +37,10 @@ kind of review and are added here.
        Liberty and arc items pending with the measured levels, and the
        datasheet reports it. ``ovchar`` marks a transition whose output never
        crosses 50% as failed instead of pairing it with a later edge.
-     - The 24-transition truth bench at tt and ss, written in the mirror slice
-       issue and run on each slice in the 8T slices issue. Pending rows
-       ``plan:bench:truth`` and ``ovadder:logic:ov_fa_*``.
+     - The truth bench at tt and ss, which walks all 56 ordered pairs (see
+       S2). It runs on ``ov_fa_mirror_1`` now and on the 8T slices in their
+       issue. Pending rows ``plan:bench:truth`` and the logic rows of the
+       slices not drawn yet.
    * - R2
      - Energy and leakage were counted from VDD alone. In the 8T XOR slice at
        tt, the operating point in state (1,0,0) draws 176 uA from input A and
@@ -153,8 +154,14 @@ kind of review and are added here.
        on the schematic and on the extracted netlist. Failures, core levels
        and delay spreads are taken from all of them, and each delay is timed
        from the last input edge.
-     - The truth bench of the mirror slice issue. Pending row
-       ``plan:review:S2``.
+     - Covered for the mirror slice. ``ovchar truth`` writes the bench from
+       ``benches/truth.sp.in``: one transient through an Euler circuit of the
+       8 input states, so each of the 56 ordered pairs is one step, 6 ns
+       each. signoff runs it as ``truth_mirror`` at tt and ss on the
+       extracted slice, and the row ``truth_mirror_failed_steps`` holds it to
+       no failed step. ``tests/test_truth_bench.py`` checks the walk and the
+       bench's measurements on behavioral cells. The multi-input delays come
+       with the comparison bench (pending row ``plan:bench:comparison``).
    * - S3
      - No adder slice or array is placed and routed in a block, because the
        routed block contains only the row cells (inverter, buffer, tie, tap

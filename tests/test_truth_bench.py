@@ -192,6 +192,8 @@ def bench_runs(ovchar, kit, tmp_path_factory):
     for name, (cell, core_s, core_co) in RUNS.items():
         folder = tmp_path_factory.mktemp(f"truth_{name}")
         shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder)
+        with open(folder / ".spiceinit", "a") as init:
+            init.write("set num_threads=1\n")
         deck = write_deck(ovchar, folder, cell, core_s, core_co).read_text().splitlines()
         header = [
             f"* truth bench of {cell}",
@@ -210,7 +212,8 @@ def bench_runs(ovchar, kit, tmp_path_factory):
     def simulate(name):
         return run(["ngspice", "-b", "run.sp"], cwd=folders[name], env=environment)
 
-    with ThreadPoolExecutor(len(RUNS)) as pool:
+    # one ngspice thread a run, and no more runs at once than this process has cores
+    with ThreadPoolExecutor(min(len(RUNS), len(os.sched_getaffinity(0)))) as pool:
         return dict(zip(RUNS, pool.map(simulate, RUNS)))
 
 

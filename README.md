@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, as root, from the repository's root:
 
 ```
 .ci/setup && make         # builds every cell into build/ and runs sign-off
-.ci/setup && make test    # builds ovgen and runs the tests
+.ci/setup && make test    # builds ovgen and ovchar and runs the tests
 ```
 
 `.ci/setup` installs the compiler, the Boost headers and Python's venv from Debian, and pytest, gdstk, numpy and klayout from PyPI into `.venv` (`requirements.txt`). CI runs `.ci/run`, which does both and prints each step's time.
@@ -29,9 +29,10 @@ The limits in `signoff/ovadder.limits.toml` and `signoff/arrays.limits.toml` are
 | `ov_fill_1`, `ov_fill_2` | row cell | 1, 2 | rails, NWell and pSD, no devices | drawn |
 | `ov_inv_1` | row cell | 3 | inverter, Wn 0.74 um, Wp 1.12 um | drawn |
 | `ov_buf_1`, `ov_tie_1` | row cell | | buffer, tie-high and tie-low | to come |
-| `ov_fa_*_1` | adder slice | 21 | six full-adder topologies | to come |
+| `ov_fa_mirror_1` | adder slice | 21 | 28-transistor mirror adder | drawn, `doc/mirror_slice.md` |
+| `ov_fa_xor8_1` and four more | adder slice | 21 | the other five full-adder topologies | to come |
 
-Row cells are CLASS CORE on the site `ovSite` (0.48 um by 3.78 um) and carry no taps of their own, so `ov_tap_1` must be placed at most 40 um apart in every row.
+Row cells are CLASS CORE on the site `ovSite` (0.48 um by 3.78 um) and carry no taps of their own, so `ov_tap_1` must be placed at most 40 um apart in every row. Adder slices are CLASS BLOCK, one bit pitch of 10.08 um wide with their own tap column, and abut edge to edge with CO on the next slice's CI.
 
 ## Repository
 
@@ -39,10 +40,12 @@ Row cells are CLASS CORE on the site `ovSite` (0.48 um by 3.78 um) and carry no 
 |---|---|
 | `template/slice.h` | template numbers |
 | `src/` | `ovgen`: geometry core, GDSII and LEF writers, devices, one file per cell |
+| `char/` | `ovchar`: writes the bench decks from their templates |
+| `benches/` | deck templates, and the decks that `ovchar` writes from them |
 | `cdl/` | schematics, written by hand |
 | `lef/` | committed LEF views, refreshed by `make views` |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | pytest tests, with our own inputs in `tests/cases/` |
-| `doc/` | architecture notes and design review |
+| `doc/` | architecture notes, design review, one note for each adder slice |
 
-Everything that `make` writes goes to `build/`. GDS files and extracted netlists are never committed.
+Everything that `make` writes goes to `build/`, and `make views` copies the LEF views and the generated decks into the committed folders, where signoff's `[[rebuilt]]` entries compare them with the fresh build. GDS files and extracted netlists are never committed.

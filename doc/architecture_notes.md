@@ -22,9 +22,15 @@ Row cells have no taps. `ov_tap_1` is two sites wide and carries a ptap1 across 
 
 The NWell of a row cell reaches 0.24 um past both sides because `ov_fill_1` alone would otherwise be 0.48 um wide, under NW.a. The pSD under the substrate tie runs to both sides of the tap column so that two abutted taps share one piece (pSD.b), while the PMOS band stops at the column so that the well tie's N+ stays clear of it (pSD.d1).
 
+## Adder slices
+
+An adder slice is one bit pitch wide, a CLASS BLOCK with the tap column at its left edge, and keeps every shape between its side edges so that slices abut. Its NWell therefore ends flush with the left edge, and the well tie of its tap column starts NW.e (0.24 um) from that edge instead of 0.105 um as in `ov_tap_1`, which relies on its NWell overhang. The PMOS pSD band runs from the tap column to the right edge.
+
+Away from the tap column, the NMOS of a slice may start 0.48 um above the VSS rail's centre line. The nearest pSD there is the substrate tie of a flipped row beyond the rail, which reaches 0.18 um into the slice, and pSD.j asks 0.30 um more. The row cells keep their band from 0.65 um, because a tap cell may stand beside them. The input tracks between the device rows are 0.365 um apart so that a router's Via1 landing (0.29 um by 0.21 um) fits on any of them with M1.b to its neighbours, and the A and B pins are such landings centred on their Metal2 tracks. Internal Metal2 keeps M2.b from the router's wire on the A, B and S tracks. `doc/mirror_slice.md` describes the first slice drawn this way.
+
 ## Sign-off figures that the template cannot meet
 
-signoff takes a cell's `height_um` from the bounding box of its GDS. The rails are centred on the cell's edges and the NWell runs 0.31 um past the top, as the template requires and as the kit's own cells are drawn, so every row cell measures 4.31 um against the 3.78 um of the height rows. These rows stay in `signoff/pending` with a reason that starts with 'tool:'. In their place, `tests/test_template.py` checks that the LEF SIZE and the prBoundary of every cell are 3.78 um high. The area figure that signoff reports (5.4432 um2 for `ov_inv_1`) is already taken from the placement size.
+signoff takes a cell's `height_um` from the bounding box of its GDS. The rails are centred on the cell's edges and the NWell runs 0.31 um past the top, as the template requires and as the kit's own cells are drawn, so every cell measures 4.31 um against the 3.78 um of the height rows. These rows stay in `signoff/pending` with a reason that starts with 'tool:'. In their place, `tests/test_template.py` checks that the LEF SIZE and the prBoundary of every cell are 3.78 um high. The area figure that signoff reports for a row cell (5.4432 um2 for `ov_inv_1`) is taken from the placement size. For an adder slice it is taken from the bounding box, 43.44 um2 against the 38.10 um2 of its LEF SIZE, which still meets the area rows.
 
 ## Budgets
 
