@@ -107,12 +107,12 @@ void link(geom::Cell& cell, const Rect& first, const Rect& last, const std::stri
     cell.add(Metal1, Rect{first.x0 - M1_c1, first.y0, last.x1 + M1_c1, first.y1}, net);
 }
 
-// A Metal1 island under a Via1, stretched from its contact toward the nearer rail for area
-Rect island(const Rect& contact, bool below) {
-    int64_t cx = centre_x(contact);
+// A Metal1 island centred on x that holds a contact and a Via1, stretched from the contact
+// toward the nearer rail for area
+void island(geom::Cell& cell, int64_t x, const Rect& contact, bool below, const std::string& net) {
     int64_t half = island_width / 2;
-    return below ? Rect{cx - half, island_bottom, cx + half, contact.y1}
-                 : Rect{cx - half, contact.y0, cx + half, island_top};
+    cell.add(Metal1, below ? Rect{x - half, island_bottom, x + half, contact.y1}
+                           : Rect{x - half, contact.y0, x + half, island_top}, net);
 }
 
 // Cont and its GatPoly pad on a gate at height y, shifted along x by shift; the Metal1 over
@@ -218,8 +218,8 @@ View fa_mirror_1() {
 
     // Z and W hop over the rail strap between them on Metal2
     for (int d : {4, 6}) {
-        cell.add(Metal1, island(sn.contacts[d], true), "Z");
-        cell.add(Metal1, island(sp.contacts[d], false), "W");
+        island(cell, centre_x(sn.contacts[d]), sn.contacts[d], true, "Z");
+        island(cell, centre_x(sp.contacts[d]), sp.contacts[d], false, "W");
     }
     jumper(cell, {centre_x(sn.contacts[4]), via_y(sn.contacts[4], true)},
            {centre_x(sn.contacts[6]), via_y(sn.contacts[6], true)}, "Z");
@@ -261,7 +261,7 @@ View fa_mirror_1() {
     int64_t m2_half = (V1_a + 2 * M2_c) / 2;
     int64_t con_x = std::max(centre_x(con_n), slice::pin_a_x + M2_a / 2 + M2_b + m2_half);
     bar(cell, con_n, "CON");
-    cell.add(Metal1, Rect{con_x - island_width / 2, island_bottom, con_x + island_width / 2, con_n.y1}, "CON");
+    island(cell, con_x, con_n, true, "CON");
     jumper(cell, {con_x, n_link}, {con_x, p_link}, "CON");
 
     Rect con_sum = gate_contact(cell, sn.gates[6], 0, con_track, "CON");
@@ -286,7 +286,7 @@ View fa_mirror_1() {
     cell.add(Metal1, Rect{sn_right.x1, sn_right.y0, sn_x + island_width / 2, sn_right.y1}, "SN");
     for (const auto& [p_contact, jx] : {std::pair{sp.contacts[0], centre_x(sn_left)}, std::pair{sp.contacts[7], sn_x}}) {
         bar(cell, p_contact, "SN");
-        cell.add(Metal1, Rect{jx - island_width / 2, p_contact.y0, jx + island_width / 2, island_top}, "SN");
+        island(cell, jx, p_contact, false, "SN");
         jumper(cell, {jx, n_link}, {jx, high}, "SN");
     }
     Rect sn_out = gate_contact(cell, on.gates[0], 0, sn_track, "SN");
@@ -299,7 +299,7 @@ View fa_mirror_1() {
     const Rect& s_p = op.contacts[0];
     Rect s_n{slice::pin_s_x - island_width / 2, s_column.y0, slice::pin_s_x + island_width / 2, s_column.y1};
     metal1_pin(cell, s_n, "S");
-    cell.add(Metal1, Rect{slice::pin_s_x - island_width / 2, s_p.y0, slice::pin_s_x + island_width / 2, island_top}, "S");
+    island(cell, slice::pin_s_x, s_p, false, "S");
     jumper(cell, {slice::pin_s_x, s_n.y0 + V1_c + V1_a / 2}, {slice::pin_s_x, via_y(s_p, false)}, "S");
 
     // CO: a bar over both drain columns, out to the right edge on the carry track
