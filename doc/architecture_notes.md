@@ -38,14 +38,14 @@ CI must end within 60 minutes on a machine that may have 2 cores, where most ste
 
 | Step | Plan on 8 cores | Measured on 8 cores | Measured on 2 cores |
 |---|---|---|---|
-| Set-up (apt, venv) | 1 min | 17 s | 14 s |
-| Build of all cells | 0.5 min | 14 s | 15 s |
-| signoff extract of all cells | 1 min | not built yet | not built yet |
+| Set-up (apt, venv) | 1 min | 13 s | 12 s |
+| Build of all cells and bench decks | 0.5 min | 12 s | 13 s |
+| signoff extract of all cells | 1 min | inside the sign-off step | inside the sign-off step |
 | Liberty, two corners, six slices | 4 min | not built yet | not built yet |
 | Comparison and array benches | 2 min | not built yet | not built yet |
 | Routed block | 3 min | not built yet | not built yet |
-| signoff run, both configurations with faults | 3 min | 11 s | 21 s |
-| Tests | 0.5 min | 5 s | 6 s |
-| Total | 15 min | 47 s | 56 s |
+| signoff run, both configurations with faults | 3 min | 20 s | 31 s |
+| Tests | 0.5 min | 13 s | 23 s |
+| Total | 15 min | 58 s | 79 s |
 
-Both columns come from `.ci/run` on a clean clone of main at commit cd7cf16, run on 2026-12-19 with an empty HOME. The 2-core run was restricted with `taskset -c 0,1`, which `nproc` honours, so make and signoff ran on two cores. The sign-off step covers `signoff/ovadder.toml` alone with its four drawn cells and no faults, so it says little yet about the 3 minutes planned for it. Its DRC and abutment runs took about twice as long on 2 cores, and the later issues must measure again as each step is added.
+Both columns come from `.ci/run` on a clean clone of main at commit 3a4031d, run on 2026-12-19 with an empty HOME. The 2-core run was restricted with `taskset -c 0,1`, which `nproc` honours, so make, the tests and signoff ran on two cores. The sign-off step covers `signoff/ovadder.toml` alone, with four row cells, the mirror slice and its truth bench at tt and ss, and no faults. The truth bench is about 8 s of ngspice a corner on the extracted slice, and the test step runs the bench's deck six more times on behavioral cells, one ngspice thread a run and no more runs at once than there are cores. Later issues must measure again as each step is added.
