@@ -11,7 +11,7 @@ OVGEN := build/bin/ovgen
 
 CHAR_SOURCES := $(wildcard char/*.cpp)
 CHAR_HEADERS := $(wildcard char/*.h)
-CHAR_OBJECTS := $(patsubst char/%.cpp,build/obj/char/%.o,$(CHAR_SOURCES))
+CHAR_OBJECTS := $(patsubst char/%.cpp,build/obj/char/%.o,$(CHAR_SOURCES)) build/obj/output.o
 OVCHAR := build/bin/ovchar
 
 # truth benches: each slice with the bare core nodes of S and CO (! for the complement)
@@ -27,7 +27,7 @@ ovgen: $(OVGEN)
 
 ovchar: $(OVCHAR)
 
-build/obj/char/%.o: char/%.cpp $(CHAR_HEADERS)
+build/obj/char/%.o: char/%.cpp $(CHAR_HEADERS) src/output.h
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -c $< -o $@
 

@@ -9,6 +9,7 @@
 #include <string>
 #include <vector>
 
+#include "../src/output.h"
 #include "fill.h"
 #include "truth.h"
 #include "walk.h"
@@ -31,29 +32,6 @@ std::string read(const fs::path& path) {
     std::ostringstream text;
     text << file.rdbuf();
     return text.str();
-}
-
-// written beside the target and renamed, so a failed run leaves no half deck
-void write(const fs::path& path, const std::string& text) {
-    fs::path part = path.parent_path() / ("." + path.filename().string() + ".part");
-    std::error_code error;
-    if (fs::exists(part, error) && !fs::is_regular_file(part, error)) {
-        throw Failure(part.string() + " is in the way");
-    }
-    bool written = false;
-    {
-        std::ofstream file(part, std::ios::binary | std::ios::trunc);
-        if (file) {
-            file << text;
-            file.close();
-            written = static_cast<bool>(file);
-        }
-    }
-    if (written) fs::rename(part, path, error);
-    if (!written || error) {
-        fs::remove(part, error);
-        throw Failure("cannot write " + path.string());
-    }
 }
 
 bool is_name(const std::string& text) {
@@ -92,7 +70,9 @@ int truth_deck(const std::vector<std::string>& args) {
     } catch (const std::runtime_error& error) {
         throw Failure(template_file + ": " + error.what());
     }
-    write(out, deck);
+    output::Files files;
+    files.add(out, deck);
+    files.commit();
     return 0;
 }
 
@@ -117,6 +97,9 @@ int main(int argc, char** argv) {
         }
         throw Failure("unknown command '" + command + "'; " + usage);
     } catch (const Failure& failure) {
+        std::fprintf(stderr, "ovchar: %s\n", failure.what());
+        return 2;
+    } catch (const output::Error& failure) {
         std::fprintf(stderr, "ovchar: %s\n", failure.what());
         return 2;
     } catch (const std::exception& error) {

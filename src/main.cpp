@@ -1,8 +1,6 @@
 // ovgen: draws the ovadder cells and writes their GDS and LEF.
 #include <cstdio>
 #include <filesystem>
-#include <fstream>
-#include <iostream>
 #include <set>
 #include <stdexcept>
 #include <string>
@@ -12,6 +10,7 @@
 #include "cells/cells.h"
 #include "gds.h"
 #include "lef.h"
+#include "output.h"
 
 namespace fs = std::filesystem;
 
@@ -50,50 +49,6 @@ void print_template() {
     line("pin_b_x", slice::pin_b_x);
     line("pin_s_x", slice::pin_s_x);
 }
-
-// Writes into hidden temporaries beside the targets; commit() renames them all at the end, after
-// every target has been found replaceable, so a failure before commit() leaves the folder as it
-// was. A rename that fails inside commit() leaves the earlier targets replaced.
-class Output {
-public:
-    void add(const fs::path& target, const std::string& text) {
-        fs::path temporary = reserve(target);
-        std::ofstream file(temporary, std::ios::binary | std::ios::trunc);
-        if (!file) throw Failure("cannot write " + target.string());
-        file << text;
-        file.close();
-        if (!file) throw Failure("cannot write " + target.string());
-    }
-    fs::path reserve(const fs::path& target) {
-        std::error_code error;
-        if (fs::exists(target, error) && !fs::is_regular_file(target, error)) {
-            throw Failure("cannot replace " + target.string() + ", which is not a file");
-        }
-        fs::path temporary = target.parent_path() / ("." + target.filename().string() + ".part");
-        if (fs::exists(temporary, error) && !fs::is_regular_file(temporary, error)) {
-            throw Failure(temporary.string() + " is in the way");
-        }
-        pending_.push_back({temporary, target});
-        return temporary;
-    }
-    void commit() {
-        for (const auto& [temporary, target] : pending_) {
-            std::error_code error;
-            fs::rename(temporary, target, error);
-            if (error) throw Failure("cannot write " + target.string() + ": " + error.message());
-        }
-        pending_.clear();
-    }
-    ~Output() {
-        std::error_code ignored;
-        for (const auto& [temporary, target] : pending_) {
-            if (fs::is_regular_file(temporary, ignored)) fs::remove(temporary, ignored);
-        }
-    }
-
-private:
-    std::vector<std::pair<fs::path, fs::path>> pending_;
-};
 
 int run(const std::vector<std::string>& args) {
     fs::path out = "build";
@@ -146,7 +101,7 @@ int run(const std::vector<std::string>& args) {
     if (!error) fs::create_directories(out / "lef", error);
     if (error) throw Failure("cannot create " + out.string() + ": " + error.message());
 
-    Output files;
+    output::Files files;
     files.add(out / "lef" / "ovSite.lef", lef::site());
     for (const auto& view : views) {
         const std::string& name = view.cell->name();
@@ -168,6 +123,9 @@ int main(int argc, char** argv) {
     try {
         return run(std::vector<std::string>(argv + 1, argv + argc));
     } catch (const Failure& failure) {
+        std::fprintf(stderr, "ovgen: %s\n", failure.what());
+        return 2;
+    } catch (const output::Error& failure) {
         std::fprintf(stderr, "ovgen: %s\n", failure.what());
         return 2;
     } catch (const std::exception& error) {
