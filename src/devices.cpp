@@ -18,6 +18,14 @@ Reach reach(const Mos& mos, int diffusion) {
     return mos.reach.empty() ? Reach::column : mos.reach.at(diffusion);
 }
 
+// down onto the drawing grid
+int64_t snap(int64_t v) { return v - ((v % grid) + grid) % grid; }
+
+// lower edge of a run of count contacts centred in a span from low to high
+int64_t centred_run(int64_t low, int64_t high, int64_t count) {
+    return snap(low + (high - low - (count * (Cnt_a + Cnt_b) - Cnt_b)) / 2);
+}
+
 // length of one diffusion along x
 int64_t diffusion_length(const Mos& mos, int diffusion) {
     bool end = diffusion == 0 || diffusion == mos.fingers;
@@ -38,10 +46,8 @@ int fill_contacts(Cell& cell, const Rect& region, const std::string& net) {
     int64_t nx = region.width() < Cnt_a ? 0 : (region.width() - Cnt_a) / pitch + 1;
     int64_t ny = region.height() < Cnt_a ? 0 : (region.height() - Cnt_a) / pitch + 1;
     if (nx == 0 || ny == 0) throw std::logic_error(cell.name() + ": no room for a contact");
-    // centred in the region, rounded down onto the drawing grid
-    auto snap = [](int64_t v) { return v - ((v % grid) + grid) % grid; };
-    int64_t x0 = snap(region.x0 + (region.width() - (nx * pitch - Cnt_b)) / 2);
-    int64_t y0 = snap(region.y0 + (region.height() - (ny * pitch - Cnt_b)) / 2);
+    int64_t x0 = centred_run(region.x0, region.x1, nx);
+    int64_t y0 = centred_run(region.y0, region.y1, ny);
     for (int64_t i = 0; i < nx; ++i) {
         for (int64_t j = 0; j < ny; ++j) {
             int64_t x = x0 + i * pitch;
@@ -86,7 +92,7 @@ PlacedMos draw_mos(Cell& cell, const Mos& mos) {
             fill_contacts(cell, column, mos.nets[d]);
             int64_t rows = (column.height() - Cnt_a) / (Cnt_a + Cnt_b) + 1;
             int64_t span = rows * (Cnt_a + Cnt_b) - Cnt_b;
-            int64_t bottom = column.y0 + (column.height() - span) / 2;
+            int64_t bottom = centred_run(column.y0, column.y1, rows);
             Rect metal{left, bottom - M1_c1, left + Cnt_a, bottom + span + M1_c1};
             cell.add(Metal1, metal, mos.nets[d]);
             out.diffusion_metal.push_back(metal);

@@ -8,21 +8,28 @@ M1_C1 = 50
 
 
 def parse(lines):
-    out = {"gate": {}, "metal": {}, "width": {}}
+    out = {"gate": {}, "metal": {}, "width": {}, "edge": {}, "edgemetal": {}, "gatenet": {},
+           "gridmetal": {}, "gridcontact": [], "lists": {}}
     for line in lines:
         fields = line.split()
         if fields[0] == "length" and len(fields) == 2:
             out["length"] = int(fields[1])
-        elif fields[0] in ("active", "gate", "metal") and len(fields) == 6:
+        elif fields[0] in ("active", "gate", "metal", "edge", "edgemetal", "gridmetal") and len(fields) == 6:
             box = tuple(int(v) for v in fields[2:])
             if fields[0] == "active":
                 out["active"] = box
             else:
                 out[fields[0]][int(fields[1])] = box
+        elif fields[0] == "gridcontact" and len(fields) == 6:
+            out["gridcontact"].append(tuple(int(v) for v in fields[2:]))
+        elif fields[0] == "gatenet" and len(fields) == 3:
+            out["gatenet"][int(fields[1])] = fields[2]
         elif fields[0] == "width" and len(fields) == 3:
             out["width"][int(fields[1])] = fields[2]
         elif fields[0] == "nets" and len(fields) == 2:
             out["nets"] = fields[1]
+        elif fields[0] in ("reach", "gates") and len(fields) == 2:
+            out["lists"][fields[0]] = fields[1]
         else:
             raise ValueError(f"mos_sample line not understood: {line!r}")
     return out
@@ -105,3 +112,31 @@ def test_narrowest_width(sample):
 
 def test_net_count_must_match(sample):
     assert sample["nets"] == "refused"
+
+
+def test_single_contacts_at_the_edges(sample):
+    # W 640: the bottom contact sits Cnt.c above the Activ, the top one Cnt.c below its top
+    edge = sample["edge"]
+    assert edge[0] == (CNT_C, CNT_C, CNT_C + CNT_A, CNT_C + CNT_A)
+    assert edge[1][1] == 640 - CNT_C - CNT_A and edge[1][3] == 640 - CNT_C
+    assert edge[2] == edge[3] == (0, 0, 0, 0)
+    # the cell draws the Metal1 of single contacts; a column keeps its own strip
+    assert [sample["edgemetal"][d] == (0, 0, 0, 0) for d in range(4)] == [True, True, True, False]
+
+
+def test_gate_net_per_finger(sample):
+    assert [sample["gatenet"][x] for x in sorted(sample["gatenet"])] == ["A", "B", "C"]
+
+
+def test_reach_and_gate_lists_must_match(sample):
+    assert sample["lists"] == {"reach": "refused", "gates": "refused"}
+
+
+def test_off_grid_column_lands_on_the_grid(sample):
+    # W 745 leaves 605 nm for two contacts, 52.5 nm each side of them
+    metal = sample["gridmetal"][0]
+    contacts = sorted((c for c in sample["gridcontact"] if c[0] == metal[0]), key=lambda c: c[1])
+    assert len(contacts) == 2
+    assert all(v % 5 == 0 for c in contacts for v in c)
+    assert contacts[0][1] - metal[1] == M1_C1
+    assert metal[3] - contacts[1][3] == M1_C1

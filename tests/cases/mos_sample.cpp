@@ -54,6 +54,41 @@ int main(int argc, char** argv) {
     } catch (const std::logic_error&) {
         std::printf("nets refused\n");
     }
+
+    // a strip with a gate net per finger: contacts at the bottom, at the top, none, and a column
+    geom::Cell strip("strip");
+    devices::Mos edges{640, 130, 3, {0, 0}, {}, {"P", "Q", "R", "S"}, "", {}, {"A", "B", "C"}};
+    edges.reach = {devices::Reach::bottom, devices::Reach::top, devices::Reach::none, devices::Reach::column};
+    auto drawn = devices::draw_mos(strip, edges);
+    for (size_t i = 0; i < drawn.contacts.size(); ++i) print_rect("edge", static_cast<int>(i), drawn.contacts[i]);
+    for (size_t i = 0; i < drawn.diffusion_metal.size(); ++i) {
+        print_rect("edgemetal", static_cast<int>(i), drawn.diffusion_metal[i]);
+    }
+    for (const auto& shape : strip.shapes().at(sg13g2::GatPoly)) {
+        std::printf("gatenet %lld %s\n", static_cast<long long>(shape.polygon.bbox().x0), shape.net.c_str());
+    }
+
+    // one reach or gate net short
+    for (int which = 0; which < 2; ++which) {
+        devices::Mos short_list = edges;
+        if (which == 0) short_list.reach.pop_back();
+        else short_list.gates.pop_back();
+        try {
+            devices::draw_mos(scratch, short_list);
+            std::printf("%s accepted\n", which == 0 ? "reach" : "gates");
+        } catch (const std::logic_error&) {
+            std::printf("%s refused\n", which == 0 ? "reach" : "gates");
+        }
+    }
+
+    // a column whose centre falls between grid points: 605 nm of room for two contacts
+    geom::Cell offgrid("offgrid");
+    auto column = devices::draw_mos(offgrid, devices::Mos{745, 130, 1, {0, 0}, {}, {"S", "D"}, "G", {}, {}});
+    print_rect("gridmetal", 0, column.diffusion_metal[0]);
+    for (const auto& shape : offgrid.shapes().at(sg13g2::Cont)) {
+        print_rect("gridcontact", 0, shape.polygon.bbox());
+    }
+
     std::printf("done\n");
     return 0;
 }
