@@ -1,5 +1,4 @@
 // ovchar: writes the ngspice decks of the ovadder benches from their templates.
-#include <cctype>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -34,12 +33,6 @@ std::string read(const fs::path& path) {
     return text.str();
 }
 
-bool is_name(const std::string& text) {
-    bool good = !text.empty();
-    for (char c : text) good = good && (std::isalnum(static_cast<unsigned char>(c)) || c == '_');
-    return good;
-}
-
 int truth_deck(const std::vector<std::string>& args) {
     truth::Bench bench;
     std::string template_file, out, core_s, core_co;
@@ -56,7 +49,7 @@ int truth_deck(const std::vector<std::string>& args) {
     for (const auto& [name, value] : options) {
         if (value->empty()) throw Failure("truth needs " + name + "; " + usage);
     }
-    if (!is_name(bench.cell)) throw Failure("cell '" + bench.cell + "' is no cell name");
+    if (!truth::is_name(bench.cell)) throw Failure("cell '" + bench.cell + "' is no cell name");
     try {
         bench.core_s = truth::parse_core_node(core_s);
         bench.core_co = truth::parse_core_node(core_co);

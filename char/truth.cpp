@@ -75,13 +75,17 @@ std::string states_text(const std::vector<int>& states) {
 
 }  // namespace
 
+bool is_name(const std::string& text) {
+    bool good = !text.empty();
+    for (char c : text) good = good && (std::isalnum(static_cast<unsigned char>(c)) || c == '_');
+    return good;
+}
+
 CoreNode parse_core_node(const std::string& text) {
     CoreNode node;
     node.inverted = !text.empty() && text[0] == '!';
     node.name = text.substr(node.inverted ? 1 : 0);
-    bool good = !node.name.empty();
-    for (char c : node.name) good = good && (std::isalnum(static_cast<unsigned char>(c)) || c == '_');
-    if (!good) throw std::invalid_argument("core node '" + text + "' is no net name");
+    if (!is_name(node.name)) throw std::invalid_argument("core node '" + text + "' is no net name");
     return node;
 }
 

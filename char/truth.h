@@ -13,6 +13,9 @@ struct CoreNode {
     bool inverted = false;
 };
 
+// a net or cell name as the netlist spells it: letters, digits and underscores
+bool is_name(const std::string& text);
+
 // "!sn" is the complement of its output, "sn" the same sense
 CoreNode parse_core_node(const std::string& text);
 

@@ -76,7 +76,8 @@ def junction(slice_layout, pitch):
     co = piece_under(lone, found, "CO")
     ci = piece_under(lone, found, "CI")
     for rail in ("VDD", "VSS"):
-        if (piece_under(lone, found, rail) ^ co).is_empty() or (piece_under(lone, found, rail) ^ ci).is_empty():
+        piece = piece_under(lone, found, rail)
+        if (piece ^ co).is_empty() or (piece ^ ci).is_empty():
             raise JunctionError(f"a carry pin is on {rail}")
 
     edge = co & kdb.Region(kdb.Box(pitch - 1, -FAR, pitch, FAR))
