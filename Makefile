@@ -21,13 +21,22 @@ TRUTH_CORE_ov_fa_xor8_1 := --core-s sc --core-co cc
 TRUTH_CORE_ov_fa_xnor8_1 := --core-s sc --core-co cc
 TRUTH_DECKS := $(TRUTH_CELLS:%=build/benches/truth_%.sp)
 
+# Liberty and Verilog: every drawn cell, at the corners of the limits file
+LIB_CELLS := ov_inv_1 ov_fa_mirror_1 ov_fa_xor8_1 ov_fa_xnor8_1 ov_tap_1 ov_fill_1 ov_fill_2
+LOGIC_CELLS := ov_inv_1 ov_fa_mirror_1 ov_fa_xor8_1 ov_fa_xnor8_1
+CORNERS := tt ss
+LIBS := $(CORNERS:%=build/lib/ovadder_%.lib)
+EXTRACTED := build/extracted/stamp
+comma := ,
+space := $(subst ,, )
+
 # published cores, schematic only: the subcircuit travels inside the deck
 PUBLISHED := fa_xor8 fa_xnor8
 PUBLISHED_DECKS := $(PUBLISHED:%=build/benches/published/truth_%.sp)
 
-.PHONY: all ovgen ovchar cells benches signoff test views clean
+.PHONY: all ovgen ovchar cells benches extract lib steps verilog signoff test views clean
 
-all: cells benches signoff
+all: cells benches lib verilog signoff
 
 ovgen: $(OVGEN)
 
@@ -47,7 +56,7 @@ $(OVGEN): $(OBJECTS)
 
 $(OVCHAR): $(CHAR_OBJECTS)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) $(CHAR_OBJECTS) -o $@
+	$(CXX) $(CXXFLAGS) -pthread $(CHAR_OBJECTS) -o $@
 
 cells: $(OVGEN)
 	$(OVGEN) --out build all
@@ -62,15 +71,48 @@ build/benches/published/truth_%.sp: benches/published/%.cir benches/truth.sp.in 
 
 benches: $(TRUTH_DECKS) $(PUBLISHED_DECKS)
 
-signoff: cells benches
+# the netlists that signoff simulates, with their own out folder so a sign-off run keeps its reports
+$(EXTRACTED): $(LOGIC_CELLS:%=cdl/%.cdl) | cells
+	@mkdir -p $(dir $@)
+	signoff extract --out build/signoff/extract signoff/ovadder.toml $(LOGIC_CELLS)
+	touch $@
+
+extract: $(EXTRACTED)
+
+# ovchar runs one ngspice a core, so the corners go one after the other
+build/lib/ovadder_%.lib: $(EXTRACTED) $(OVCHAR) benches/arc.sp.in benches/leakage.sp.in signoff/ovadder.limits.toml
+	@mkdir -p $(dir $@)
+	$(OVCHAR) liberty --limits signoff/ovadder.limits.toml --corner $* \
+	    --cells $(subst $(space),$(comma),$(LIB_CELLS)) --extracted build/extracted --lef build/lef \
+	    --benches benches --work build/char --out $@
+
+build/lib/ovadder_ss.lib: | build/lib/ovadder_tt.lib
+
+lib: $(LIBS)
+
+# one row of the mirror slice (A with CI high) at several solver settings, against a 1 ps step
+STEP_TRIALS := 1p/1e-3/7,5p/1e-3/7,10p/1e-3/7,20p/1e-3/7,100p/1e-3/7,100p/1e-4/0.1
+steps: $(EXTRACTED) $(OVCHAR)
+	for corner in $(CORNERS); do for slew in 0 6; do \
+	    $(OVCHAR) steps --limits signoff/ovadder.limits.toml --corner $$corner --cell ov_fa_mirror_1 --input A \
+	        --state 4 --slew $$slew --extracted build/extracted --benches benches --work build/steps/$$corner-$$slew \
+	        --try $(STEP_TRIALS) || exit 1; done; done
+
+verilog: build/lib/ovadder_tt.lib $(OVCHAR)
+	@mkdir -p build/verilog
+	$(OVCHAR) verilog --lib build/lib/ovadder_tt.lib --out build/verilog
+
+signoff: cells benches lib verilog
 	signoff run signoff/ovadder.toml
 
 test: $(OVGEN) $(OVCHAR)
 	$(PYTHON) -m pytest -q tests
 
-views: cells benches
-	mkdir -p lef
+views: cells benches lib verilog
+	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 	cp $(TRUTH_DECKS) benches/
 	cp $(PUBLISHED_DECKS) benches/published/
 

@@ -1,5 +1,6 @@
-// ovchar: writes the ngspice decks of the ovadder benches from their templates.
+// ovchar: the ovadder characteriser. Writes bench decks, runs ngspice for Liberty, writes Verilog.
 #include <cctype>
+#include <cstdlib>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -7,11 +8,17 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <thread>
 #include <vector>
+#include <algorithm>
 
 #include "../src/output.h"
+#include "characterise.h"
+#include "corners.h"
 #include "fill.h"
+#include "liberty.h"
 #include "truth.h"
+#include "verilog.h"
 #include "walk.h"
 
 namespace fs = std::filesystem;
@@ -21,7 +28,17 @@ namespace {
 const char* usage =
     "usage: ovchar truth --cell CELL --core-s [!]NET --core-co [!]NET --template FILE --out FILE\n"
     "                    [--netlist FILE]\n"
+    "       ovchar liberty --limits FILE --corner NAME --cells CELL,... --extracted DIR --lef DIR\n"
+    "                      --benches DIR --work DIR --out FILE [--jobs N] [--reuse]\n"
+    "                      [--max-step TIME] [--reltol X] [--trtol X] [--slice-slews NS,...]\n"
+    "       ovchar verilog --lib FILE --out DIR [--slew NS] [--load PF]\n"
+    "       ovchar steps --limits FILE --corner NAME --cell CELL --input PIN --state N --slew INDEX\n"
+    "                    --extracted DIR --benches DIR --work DIR --try STEP/RELTOL/TRTOL,...\n"
     "       ovchar walk";
+
+// the kit's Liberty grid: input slew in ns and load in pF
+const std::vector<double> kit_slews{0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074};
+const std::vector<double> kit_loads{0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3};
 
 struct Failure : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -90,6 +107,198 @@ int truth_deck(const std::vector<std::string>& args) {
     return 0;
 }
 
+// --name value pairs; every name must be known, and none given twice
+std::map<std::string, std::string> options(const std::vector<std::string>& args, const std::vector<std::string>& known,
+                                           const std::vector<std::string>& flags) {
+    std::map<std::string, std::string> found;
+    for (size_t i = 0; i < args.size(); ++i) {
+        const std::string& name = args[i];
+        bool flag = std::find(flags.begin(), flags.end(), name) != flags.end();
+        if (!flag && std::find(known.begin(), known.end(), name) == known.end())
+            throw Failure("unknown option '" + name + "'");
+        if (found.count(name)) throw Failure(name + " given twice");
+        if (flag) {
+            found[name] = "yes";
+            continue;
+        }
+        if (i + 1 >= args.size() || args[i + 1].empty()) throw Failure(name + " needs a value");
+        found[name] = args[++i];
+    }
+    return found;
+}
+
+std::string required(const std::map<std::string, std::string>& found, const std::string& name) {
+    auto at = found.find(name);
+    if (at == found.end()) throw Failure("missing " + name + "; " + usage);
+    return at->second;
+}
+
+double positive(const std::string& text, const std::string& what) {
+    size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != text.size() || !(value > 0)) throw Failure(what + " is no positive number: '" + text + "'");
+    return value;
+}
+
+std::vector<std::string> split(const std::string& text) {
+    std::vector<std::string> items;
+    std::string item;
+    std::istringstream list(text);
+    while (std::getline(list, item, ',')) {
+        if (item.empty()) throw Failure("an empty item in '" + text + "'");
+        items.push_back(item);
+    }
+    return items;
+}
+
+int liberty_file(const std::vector<std::string>& args) {
+    auto found = options(args,
+                         {"--limits", "--corner", "--cells", "--extracted", "--lef", "--benches", "--work", "--out",
+                          "--jobs", "--max-step", "--reltol", "--trtol", "--slice-slews"},
+                         {"--reuse"});
+    characterise::Settings settings;
+    std::string corner_name = required(found, "--corner");
+    bool known = false;
+    for (const auto& corner : corners::read(required(found, "--limits"))) {
+        if (corner.name != corner_name) continue;
+        settings.corner = corner;
+        known = true;
+    }
+    if (!known) throw Failure("no corner " + corner_name + " in " + required(found, "--limits"));
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root) throw Failure("PDK_ROOT is not set");
+    settings.kit = fs::path(root) / "ihp-sg13g2";
+    settings.extracted = required(found, "--extracted");
+    settings.lef = required(found, "--lef");
+    settings.benches = required(found, "--benches");
+    settings.work = required(found, "--work");
+    settings.reuse = found.count("--reuse") > 0;
+    for (double slew : kit_slews) settings.slews.push_back(slew * 1e-9);
+    for (double load : kit_loads) settings.loads.push_back(load * 1e-12);
+    if (found.count("--slice-slews"))
+        for (const auto& slew : split(found["--slice-slews"])) settings.slice_slews.push_back(positive(slew, "slew") * 1e-9);
+    if (found.count("--max-step")) settings.max_step = found["--max-step"];
+    if (found.count("--reltol")) settings.reltol = positive(found["--reltol"], "--reltol");
+    if (found.count("--trtol")) settings.trtol = positive(found["--trtol"], "--trtol");
+    settings.workers = static_cast<int>(std::thread::hardware_concurrency());
+    if (found.count("--jobs")) settings.workers = static_cast<int>(positive(found["--jobs"], "--jobs"));
+    if (settings.workers < 1) settings.workers = 1;
+    auto cells = split(required(found, "--cells"));
+
+    liberty::Library library;
+    try {
+        library = characterise::library(settings, cells);
+    } catch (const characterise::Error& error) {
+        throw Failure(error.what());
+    } catch (const logic::Error& error) {
+        throw Failure(error.what());
+    }
+    const auto& corner = settings.corner;
+    library.comments = {
+        "ovadder_" + corner.name + ": generated by ovchar liberty from the netlists of signoff extract and "
+        "benches/arc.sp.in; rebuild and copy with make views, never edit",
+        "corner " + corner.name + ": process " + corner.process + ", " + found["--corner"] + " at the limits file's " +
+            "supply and temperature, res " + corner.res + ", cap " + corner.cap,
+        "Each adder slice has one arc a related pin and side state, under its when, and a default arc that holds "
+        "the slowest side state at each table point. Internal energy is split evenly between the outputs that switch.",
+    };
+    if (!settings.slice_slews.empty())
+        library.comments.push_back("The adder slices are characterised at " + std::to_string(settings.slice_slews.size()) +
+                                   " of the kit's input slews, to keep the runs within their budget.");
+    std::string text;
+    try {
+        text = liberty::write(library);
+    } catch (const liberty::Error& error) {
+        throw Failure(error.what());
+    }
+    output::Files files;
+    files.add(required(found, "--out"), text);
+    files.commit();
+    return 0;
+}
+
+int verilog_files(const std::vector<std::string>& args) {
+    auto found = options(args, {"--lib", "--out", "--slew", "--load"}, {});
+    std::string source = required(found, "--lib");
+    double slew = positive(found.count("--slew") ? found["--slew"] : "0.0966", "--slew") * 1e-9;
+    double load = positive(found.count("--load") ? found["--load"] : "0.0234", "--load") * 1e-12;
+    std::map<std::string, std::string> modules;
+    try {
+        modules = verilog::modules(liberty::read(read(source)), slew, load, source);
+    } catch (const liberty::Error& error) {
+        throw Failure(source + ": " + error.what());
+    }
+    if (modules.empty()) throw Failure(source + " has no cells");
+    output::Files files;
+    for (const auto& [cell, text] : modules) files.add(fs::path(required(found, "--out")) / (cell + ".v"), text);
+    files.commit();
+    return 0;
+}
+
+// One row of a table at several solver settings, each against the first.
+int step_study(const std::vector<std::string>& args) {
+    auto found = options(args, {"--limits", "--corner", "--cell", "--input", "--state", "--slew", "--extracted",
+                                "--benches", "--work", "--try"}, {});
+    characterise::Settings settings;
+    std::string corner_name = required(found, "--corner");
+    bool known = false;
+    for (const auto& corner : corners::read(required(found, "--limits"))) {
+        if (corner.name != corner_name) continue;
+        settings.corner = corner;
+        known = true;
+    }
+    if (!known) throw Failure("no corner " + corner_name + " in " + required(found, "--limits"));
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root) throw Failure("PDK_ROOT is not set");
+    settings.kit = fs::path(root) / "ihp-sg13g2";
+    settings.extracted = required(found, "--extracted");
+    settings.benches = required(found, "--benches");
+    for (double slew : kit_slews) settings.slews.push_back(slew * 1e-9);
+    for (double load : kit_loads) settings.loads.push_back(load * 1e-12);
+    unsigned state = static_cast<unsigned>(std::stoul(required(found, "--state")));
+    size_t slew = static_cast<size_t>(std::stoul(required(found, "--slew")));
+
+    std::vector<characterise::Figure> reference;
+    for (const auto& trial : split(required(found, "--try"))) {
+        std::istringstream parts(trial);
+        std::string step, reltol, trtol;
+        if (!std::getline(parts, step, '/') || !std::getline(parts, reltol, '/') || !std::getline(parts, trtol))
+            throw Failure("--try takes STEP/RELTOL/TRTOL, not '" + trial + "'");
+        settings.max_step = step;
+        settings.reltol = positive(reltol, "reltol");
+        settings.trtol = positive(trtol, "trtol");
+        settings.work = fs::path(required(found, "--work")) / (step + "_" + reltol + "_" + trtol);
+        double cpu = 0;
+        std::vector<characterise::Figure> figures;
+        try {
+            figures = characterise::row(settings, required(found, "--cell"), required(found, "--input"), state, slew, cpu);
+        } catch (const std::runtime_error& error) {
+            throw Failure(error.what());
+        }
+        if (reference.empty()) reference = figures;
+        if (figures.size() != reference.size()) throw Failure(trial + " measured other edges than the first setting");
+        double delay = 0, slew_error = 0, delay_share = 0, slew_share = 0;
+        for (size_t k = 0; k < figures.size(); ++k) {
+            delay = std::max(delay, std::abs(figures[k].delay - reference[k].delay));
+            slew_error = std::max(slew_error, std::abs(figures[k].slew - reference[k].slew));
+            delay_share = std::max(delay_share, std::abs(figures[k].delay / reference[k].delay - 1));
+            slew_share = std::max(slew_share, std::abs(figures[k].slew / reference[k].slew - 1));
+        }
+        std::printf("%s %s slew %g ns, max step %s, reltol %s, trtol %s: %.1f s CPU; worst against the first: "
+                    "delay %.2f ps (%.2f%%), slew %.2f ps (%.2f%%)\n",
+                    required(found, "--cell").c_str(), corner_name.c_str(), kit_slews.at(slew), step.c_str(),
+                    reltol.c_str(), trtol.c_str(), cpu, delay * 1e12, 100 * delay_share, slew_error * 1e12,
+                    100 * slew_share);
+        std::fflush(stdout);
+    }
+    return 0;
+}
+
 int print_walk() {
     for (int state : walk::every_pair(8)) std::printf("%d\n", state);
     return 0;
@@ -104,6 +313,9 @@ int main(int argc, char** argv) {
         std::string command = args[0];
         args.erase(args.begin());
         if (command == "truth") return truth_deck(args);
+        if (command == "liberty") return liberty_file(args);
+        if (command == "verilog") return verilog_files(args);
+        if (command == "steps") return step_study(args);
         if (command == "walk" && args.empty()) return print_walk();
         if (command == "--help" || command == "-h") {
             std::printf("%s\n", usage);
@@ -111,6 +323,9 @@ int main(int argc, char** argv) {
         }
         throw Failure("unknown command '" + command + "'; " + usage);
     } catch (const Failure& failure) {
+        std::fprintf(stderr, "ovchar: %s\n", failure.what());
+        return 2;
+    } catch (const corners::Error& failure) {
         std::fprintf(stderr, "ovchar: %s\n", failure.what());
         return 2;
     } catch (const output::Error& failure) {

@@ -1,0 +1,560 @@
+#include "characterise.h"
+
+#include <algorithm>
+#include <array>
+#include <chrono>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <tuple>
+
+#include "fill.h"
+#include "pool.h"
+#include "raw.h"
+#include "wave.h"
+
+namespace fs = std::filesystem;
+
+namespace characterise {
+
+namespace {
+
+std::string lower(std::string text) {
+    for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+std::string number(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+std::string read_text(const fs::path& path) {
+    std::ifstream file(path, std::ios::binary);
+    if (!file) throw Error("cannot read " + path.string());
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+void write_text(const fs::path& path, const std::string& text) {
+    std::ofstream file(path, std::ios::binary);
+    file << text;
+    if (!file.flush()) throw Error("cannot write " + path.string());
+}
+
+// the port order of the cell's .subckt line, continuation lines included
+std::vector<std::string> ports(const std::string& netlist, const std::string& cell, const std::string& where) {
+    std::istringstream lines(netlist);
+    std::vector<std::string> found;
+    bool inside = false;
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::string word;
+        if (inside) {
+            if (!(words >> word) || word != "+") break;
+        } else {
+            std::string keyword, name;
+            if (!(words >> keyword >> name) || lower(keyword) != ".subckt" || name != cell) continue;
+            inside = true;
+        }
+        while (words >> word) found.push_back(word);
+    }
+    if (!inside) throw Error(where + " has no .subckt " + cell);
+    return found;
+}
+
+double lef_area(const fs::path& path) {
+    std::istringstream lines(read_text(path));
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::string size, by, semicolon;
+        double width, height;
+        if (words >> size && size == "SIZE" && words >> width >> by >> height && by == "BY") return width * height;
+    }
+    throw Error(path.string() + " has no SIZE line");
+}
+
+std::string spiceinit(const fs::path& kit) {
+    std::string text;
+    std::vector<fs::path> models;
+    for (const auto& entry : fs::directory_iterator(kit / "libs.tech" / "ngspice" / "osdi"))
+        if (entry.path().extension() == ".osdi") models.push_back(entry.path());
+    std::sort(models.begin(), models.end());
+    if (models.empty()) throw Error("no compiled models in " + (kit / "libs.tech/ngspice/osdi").string());
+    for (const auto& model : models) text += "osdi '" + model.string() + "'\n";
+    return text + "set num_threads=1\nset ng_nomodcheck\n";
+}
+
+bool is_slice(const std::string& cell) { return cell.rfind("ov_fa_", 0) == 0; }
+
+struct EdgeReading {
+    std::map<std::string, wave::Edge> outputs;  // the outputs that switched
+    double energy = 0;                          // J, internal: less the loads' half CV2
+    double charge = 0;                          // C into the input pin
+};
+using Reading = std::vector<std::array<EdgeReading, 2>>;  // [copy][input rise, input fall]
+
+std::string state_name(const logic::Cell& cell, unsigned state, size_t input) {
+    std::string text = cell.inputs[input];
+    for (size_t k = 0; k < cell.inputs.size(); ++k)
+        if (k != input) text += "_" + lower(cell.inputs[k]) + std::to_string((state >> k) & 1u);
+    return text;
+}
+
+Reading read_run(const Settings& settings, const logic::Cell& cell, const Run& run) {
+    fs::path file = run.folder / "out.raw";
+    raw::Plot plot = raw::read(file);
+    std::string where = file.string();
+    try {
+        Timeline line = timeline(settings, settings.slews.at(run.slew));
+        const auto& time = plot["time"];
+        if (time.back() < line.stop * (1 - 1e-6))
+            throw Error("the transient stops at " + number(time.back()) + " s, short of " + number(line.stop));
+        double vdd = settings.corner.vdd;
+        unsigned bit = 1u << run.input;
+        Reading reading(settings.loads.size());
+        for (size_t copy = 0; copy < settings.loads.size(); ++copy) {
+            std::string k = std::to_string(copy);
+            for (int edge = 0; edge < 2; ++edge) {
+                double from = edge == 0 ? line.rise_start : line.fall_start;
+                double mid = edge == 0 ? line.rise_mid : line.fall_mid;
+                double to = edge == 0 ? line.fall_start : line.stop;
+                unsigned before = edge == 0 ? run.state : run.state | bit;
+                unsigned after = before ^ bit;
+                EdgeReading& found = reading[copy][edge];
+                for (const auto& output : cell.outputs) {
+                    bool old_level = cell.output(output, before), new_level = cell.output(output, after);
+                    const auto& volts = plot["v(" + lower(output) + "_" + k + ")"];
+                    try {
+                        if (old_level != new_level) {
+                            found.outputs[output] = wave::edge(time, volts, new_level, vdd, from, mid, to);
+                        } else {
+                            double end = wave::at(time, volts, to);
+                            if (std::abs(end - (new_level ? vdd : 0)) > 0.1 * vdd)
+                                throw wave::Error("should hold but ends at " + number(end) + " V");
+                        }
+                    } catch (const wave::Error& error) {
+                        throw Error(output + " of copy " + k + " after the input's " + (edge == 0 ? "rise" : "fall") +
+                                    ": " + error.what());
+                    }
+                }
+                if (found.outputs.empty()) throw Error("no output switches when " + cell.inputs[run.input] + " moves");
+                double drawn = -wave::excess(time, plot["i(vdd_" + k + ")"], from, to);
+                double returned = wave::excess(time, plot["i(vss_" + k + ")"], from, to);
+                double load = 0.5 * settings.loads[copy] * vdd * vdd * static_cast<double>(found.outputs.size());
+                found.energy = 0.5 * vdd * (drawn + returned) - load;
+                found.charge = wave::excess(time, plot["i(vin_" + k + ")"], from, to);
+            }
+        }
+        return reading;
+    } catch (const raw::Error& error) {
+        throw Error(where + ": " + error.what());
+    } catch (const wave::Error& error) {
+        throw Error(where + ": " + error.what());
+    } catch (const Error& error) {
+        throw Error(where + ": " + error.what());
+    }
+}
+
+std::string leakage_deck(const Settings& settings, const logic::Cell& cell, const std::vector<std::string>& pins,
+                         const std::string& netlist, const std::string& template_text) {
+    std::string copies, save;
+    double vdd = settings.corner.vdd;
+    for (unsigned state = 0; state < (1u << cell.inputs.size()); ++state) {
+        std::string k = std::to_string(state);
+        copies += "vdd_" + k + " vdd_" + k + " 0 " + number(vdd) + "\nvss_" + k + " vss_" + k + " 0 0\n";
+        save += " i(vdd_" + k + ")";
+        for (size_t input = 0; input < cell.inputs.size(); ++input) {
+            std::string name = lower(cell.inputs[input]) + "_" + k;
+            copies += "v" + name + " " + name + " 0 " + number((state >> input) & 1u ? vdd : 0) + "\n";
+            save += " i(v" + name + ")";
+        }
+        std::string line = "x" + k;
+        for (const auto& port : pins) {
+            std::string name = port == "VDD" ? "vdd" : port == "VSS" ? "vss" : lower(port);
+            line += " " + name + "_" + k;
+        }
+        copies += line + " " + cell.name + "\n";
+    }
+    std::map<std::string, std::string> values{
+        {"TITLE", cell.name + " leakage: one copy an input state, " + settings.corner.name},
+        {"MODELS", corners::models(settings.corner, settings.kit)},
+        {"TEMP", number(settings.corner.temp)},
+        {"NETLIST", netlist},
+        {"COPIES", copies},
+        {"SAVE", save.substr(1)},
+    };
+    return fill::apply(template_text, values);
+}
+
+std::vector<double> read_leakage(const Settings& settings, const logic::Cell& cell, const fs::path& folder) {
+    fs::path file = folder / "out.raw";
+    raw::Plot plot = raw::read(file);
+    try {
+        if (plot.points() != 1) throw Error("an operating point has one point, not " + std::to_string(plot.points()));
+        std::vector<double> watts;
+        double vdd = settings.corner.vdd;
+        for (unsigned state = 0; state < (1u << cell.inputs.size()); ++state) {
+            std::string k = std::to_string(state);
+            double power = -vdd * plot["i(vdd_" + k + ")"][0];
+            for (size_t input = 0; input < cell.inputs.size(); ++input)
+                if ((state >> input) & 1u) power -= vdd * plot["i(v" + lower(cell.inputs[input]) + "_" + k + ")"][0];
+            watts.push_back(power);
+        }
+        return watts;
+    } catch (const raw::Error& error) {
+        throw Error(file.string() + ": " + error.what());
+    }
+}
+
+liberty::Table table(const Settings& settings, const std::vector<size_t>& slews) {
+    liberty::Table found;
+    for (size_t slew : slews) found.slews.push_back(settings.slews[slew]);
+    found.loads = settings.loads;
+    found.values.assign(slews.size(), std::vector<double>(settings.loads.size(), 0));
+    return found;
+}
+
+}  // namespace
+
+Timeline timeline(const Settings& settings, double slew) {
+    double ramp = slew / 0.6, start = 0.1e-9;
+    Timeline line;
+    line.rise_start = start;
+    line.rise_mid = start + 0.5 * ramp;
+    line.fall_start = start + ramp + settings.hold;
+    line.fall_mid = line.fall_start + 0.5 * ramp;
+    line.stop = line.fall_start + ramp + settings.hold;
+    return line;
+}
+
+std::string arc_deck(const Settings& settings, const logic::Cell& cell, const std::vector<std::string>& pins,
+                     const Run& run, const std::string& netlist, const std::string& template_text) {
+    double vdd = settings.corner.vdd, slew = settings.slews.at(run.slew), ramp = slew / 0.6;
+    Timeline line = timeline(settings, slew);
+    std::string input = cell.inputs.at(run.input);
+    std::string sides, copies, save = "v(in)";
+    for (size_t k = 0; k < cell.inputs.size(); ++k) {
+        if (k == run.input) continue;
+        sides += "v" + lower(cell.inputs[k]) + " " + lower(cell.inputs[k]) + " 0 " +
+                 number((run.state >> k) & 1u ? vdd : 0) + "\n";
+    }
+    for (size_t copy = 0; copy < settings.loads.size(); ++copy) {
+        std::string k = std::to_string(copy);
+        copies += "vdd_" + k + " vdd_" + k + " 0 " + number(vdd) + "\nvss_" + k + " vss_" + k + " 0 0\n";
+        copies += "vin_" + k + " in in_" + k + " 0\n";
+        std::string line_text = "x" + k;
+        for (const auto& port : pins) {
+            if (port == input) line_text += " in_" + k;
+            else if (port == "VDD") line_text += " vdd_" + k;
+            else if (port == "VSS") line_text += " vss_" + k;
+            else if (cell.functions.count(port)) line_text += " " + lower(port) + "_" + k;
+            else {
+                bool side = false;
+                for (const auto& other : cell.inputs) side = side || other == port;
+                if (!side) throw Error(cell.name + " has a port " + port + " that ovchar can't drive");
+                line_text += " " + lower(port);
+            }
+        }
+        copies += line_text + " " + cell.name + "\n";
+        for (const auto& output : cell.outputs) {
+            std::string node = lower(output) + "_" + k;
+            copies += "c" + node + " " + node + " 0 " + number(settings.loads[copy]) + "\n";
+            save += " v(" + node + ")";
+        }
+        save += " i(vdd_" + k + ") i(vss_" + k + ") i(vin_" + k + ")";
+    }
+    std::string ramp_text = "0 0 " + number(line.rise_start) + " 0 " + number(line.rise_start + ramp) + " " +
+                            number(vdd) + " " + number(line.fall_start) + " " + number(vdd) + " " +
+                            number(line.fall_start + ramp) + " 0";
+    std::map<std::string, std::string> values{
+        {"TITLE", cell.name + " " + input + " rises then falls, " + logic::when(cell, run.state, input) + ", slew " +
+                      number(slew * 1e9) + " ns, " + settings.corner.name},
+        {"MODELS", corners::models(settings.corner, settings.kit)},
+        {"TEMP", number(settings.corner.temp)},
+        {"NETLIST", netlist},
+        {"RAMP", ramp_text},
+        {"SIDES", sides.empty() ? "* no side inputs\n" : sides},
+        {"COPIES", copies},
+        {"SAVE", save},
+        {"RELTOL", number(settings.reltol)},
+        {"TRTOL", number(settings.trtol)},
+        {"STOP", number(line.stop)},
+        {"MAX_STEP", settings.max_step},
+    };
+    return fill::apply(template_text, values);
+}
+
+liberty::Timing slowest(const std::vector<const liberty::Timing*>& states) {
+    if (states.empty()) throw Error("no side state to choose from");
+    liberty::Timing found = *states[0];
+    const auto& shape = found.cell_rise;
+    for (const auto* state : states)
+        for (const auto* table : {&state->cell_rise, &state->cell_fall, &state->rise_transition, &state->fall_transition})
+            if (table->values.size() != shape.values.size() || table->slews != shape.slews || table->loads != shape.loads)
+                throw Error("side states with tables of different shapes");
+    for (size_t row = 0; row < shape.values.size(); ++row) {
+        for (size_t column = 0; column < shape.values[row].size(); ++column) {
+            for (const auto* state : states) {
+                if (state->cell_rise.values[row][column] > found.cell_rise.values[row][column]) {
+                    found.cell_rise.values[row][column] = state->cell_rise.values[row][column];
+                    found.rise_transition.values[row][column] = state->rise_transition.values[row][column];
+                }
+                if (state->cell_fall.values[row][column] > found.cell_fall.values[row][column]) {
+                    found.cell_fall.values[row][column] = state->cell_fall.values[row][column];
+                    found.fall_transition.values[row][column] = state->fall_transition.values[row][column];
+                }
+            }
+        }
+    }
+    return found;
+}
+
+std::vector<Figure> row(const Settings& settings, const std::string& name, const std::string& input, unsigned state,
+                        size_t slew, double& cpu_seconds) {
+    logic::Cell cell = logic::describe(name);
+    auto at = std::find(cell.inputs.begin(), cell.inputs.end(), input);
+    if (at == cell.inputs.end()) throw Error(name + " has no input " + input);
+    size_t index = static_cast<size_t>(at - cell.inputs.begin());
+    if (state >> cell.inputs.size() || state & (1u << index)) throw Error("the side state sets bits that " + name + " lacks");
+    if (slew >= settings.slews.size()) throw Error("no slew " + std::to_string(slew));
+    fs::path netlist = fs::absolute(settings.extracted / (name + ".spice"));
+    std::string text = read_text(netlist);
+    Run run{name, index, state, slew, settings.work};
+    if (!settings.reuse) {
+        fs::create_directories(run.folder);
+        write_text(run.folder / "run.sp", arc_deck(settings, cell, ports(text, name, netlist.string()), run,
+                                                   netlist.string(), read_text(settings.benches / "arc.sp.in")));
+        write_text(run.folder / ".spiceinit", spiceinit(settings.kit));
+        fs::remove(run.folder / "out.raw");
+        std::vector<pool::Job> jobs{{run.folder, ""}};
+        double before = pool::children_cpu_seconds();
+        pool::run(jobs, 1);
+        cpu_seconds = pool::children_cpu_seconds() - before;
+        if (!jobs[0].failure.empty()) throw Error((run.folder / "run.log").string() + ": " + jobs[0].failure);
+    }
+    std::vector<Figure> figures;
+    Reading reading = read_run(settings, cell, run);
+    for (size_t copy = 0; copy < reading.size(); ++copy)
+        for (int edge = 0; edge < 2; ++edge)
+            for (const auto& [output, found] : reading[copy][edge].outputs)
+                figures.push_back({output, copy, edge == 0, found.delay, found.slew});
+    return figures;
+}
+
+liberty::Library library(const Settings& settings, const std::vector<std::string>& names) {
+    auto started = std::chrono::steady_clock::now();
+    double cpu_before = pool::children_cpu_seconds();
+    if (settings.slews.empty() || settings.loads.empty()) throw Error("no slews or loads");
+    std::string arc_template = read_text(settings.benches / "arc.sp.in");
+    std::string leakage_template = read_text(settings.benches / "leakage.sp.in");
+    std::string init = settings.reuse ? "" : spiceinit(settings.kit);
+
+    struct Plan {
+        logic::Cell cell;
+        std::vector<std::string> ports;
+        std::vector<size_t> slews;
+        std::vector<Run> runs;
+        fs::path leakage;
+        double area = 0;
+    };
+    std::vector<Plan> plans;
+    std::vector<pool::Job> jobs;
+    for (const auto& name : names) {
+        Plan plan{logic::describe(name), {}, {}, {}, {}, 0};
+        plan.area = lef_area(settings.lef / (name + ".lef"));
+        if (plan.cell.physical) {
+            plans.push_back(plan);
+            continue;
+        }
+        fs::path netlist = fs::absolute(settings.extracted / (name + ".spice"));
+        std::string netlist_text = read_text(netlist);
+        plan.ports = ports(netlist_text, name, netlist.string());
+        for (const auto& pin : plan.cell.inputs)
+            if (std::find(plan.ports.begin(), plan.ports.end(), pin) == plan.ports.end())
+                throw Error(netlist.string() + ": " + name + " has no port " + pin);
+        for (const auto& pin : plan.cell.outputs)
+            if (std::find(plan.ports.begin(), plan.ports.end(), pin) == plan.ports.end())
+                throw Error(netlist.string() + ": " + name + " has no port " + pin);
+        const auto& chosen = is_slice(name) && !settings.slice_slews.empty() ? settings.slice_slews : settings.slews;
+        for (double slew : chosen) {
+            auto at = std::find(settings.slews.begin(), settings.slews.end(), slew);
+            if (at == settings.slews.end()) throw Error("slice slew " + number(slew) + " is not on the kit's grid");
+            plan.slews.push_back(static_cast<size_t>(at - settings.slews.begin()));
+        }
+        fs::path cell_folder = settings.work / settings.corner.name / name;
+        for (size_t input = 0; input < plan.cell.inputs.size(); ++input) {
+            for (unsigned state = 0; state < (1u << plan.cell.inputs.size()); ++state) {
+                if (state & (1u << input)) continue;
+                for (size_t slew : plan.slews) {
+                    Run run{name, input, state, slew,
+                            cell_folder / (state_name(plan.cell, state, input) + "_s" + std::to_string(slew))};
+                    plan.runs.push_back(run);
+                    jobs.push_back({run.folder, ""});
+                    if (!settings.reuse) {
+                        fs::create_directories(run.folder);
+                        write_text(run.folder / "run.sp",
+                                   arc_deck(settings, plan.cell, plan.ports, run, netlist.string(), arc_template));
+                        write_text(run.folder / ".spiceinit", init);
+                        fs::remove(run.folder / "out.raw");
+                    }
+                }
+            }
+        }
+        plan.leakage = cell_folder / "leakage";
+        jobs.push_back({plan.leakage, ""});
+        if (!settings.reuse) {
+            fs::create_directories(plan.leakage);
+            write_text(plan.leakage / "run.sp",
+                       leakage_deck(settings, plan.cell, plan.ports, netlist.string(), leakage_template));
+            write_text(plan.leakage / ".spiceinit", init);
+            fs::remove(plan.leakage / "out.raw");
+        }
+        plans.push_back(plan);
+    }
+
+    if (!settings.reuse) {
+        pool::run(jobs, settings.workers);
+        for (const auto& job : jobs)
+            if (!job.failure.empty()) throw Error((job.folder / "run.log").string() + ": " + job.failure);
+    }
+    double cpu = pool::children_cpu_seconds() - cpu_before;
+    double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+
+    liberty::Library library;
+    library.name = "ovadder_" + settings.corner.name;
+    library.process = settings.corner.process;
+    library.vdd = settings.corner.vdd;
+    library.temp = settings.corner.temp;
+    library.slews = settings.slews;
+    library.loads = settings.loads;
+
+    for (const auto& plan : plans) {
+        liberty::Cell cell;
+        cell.name = plan.cell.name;
+        cell.area_um2 = plan.area;
+        cell.physical = plan.cell.physical;
+        if (cell.physical) {
+            library.cells.push_back(cell);
+            continue;
+        }
+        std::map<std::tuple<size_t, unsigned, size_t>, Reading> readings;
+        for (const auto& run : plan.runs) readings[{run.input, run.state, run.slew}] = read_run(settings, plan.cell, run);
+        auto watts = read_leakage(settings, plan.cell, plan.leakage);
+        for (unsigned state = 0; state < watts.size(); ++state)
+            cell.leakage.push_back({logic::when(plan.cell, state, ""), watts[state]});
+
+        auto arcs = logic::arcs(plan.cell);
+        for (const auto& output : plan.cell.outputs) {
+            liberty::Pin pin;
+            pin.name = output;
+            pin.direction = "output";
+            pin.function = plan.cell.functions.at(output);
+            for (size_t input = 0; input < plan.cell.inputs.size(); ++input) {
+                const std::string& related = plan.cell.inputs[input];
+                std::vector<liberty::Timing> timings;
+                std::vector<liberty::Power> powers;
+                for (const auto& arc : arcs) {
+                    if (arc.output != output || arc.input != related) continue;
+                    liberty::Timing timing;
+                    timing.related = related;
+                    timing.sense = arc.positive ? "positive_unate" : "negative_unate";
+                    if (plan.cell.inputs.size() > 1) {
+                        timing.when = logic::when(plan.cell, arc.state, related);
+                        timing.sdf_cond = logic::sdf_condition(plan.cell, arc.state, related);
+                    }
+                    liberty::Power power;
+                    power.related = related;
+                    power.when = timing.when;
+                    for (auto* t : {&timing.cell_rise, &timing.rise_transition, &timing.cell_fall,
+                                    &timing.fall_transition, &power.rise, &power.fall})
+                        *t = table(settings, plan.slews);
+                    for (size_t row = 0; row < plan.slews.size(); ++row) {
+                        const Reading& reading = readings.at({input, arc.state, plan.slews[row]});
+                        for (size_t column = 0; column < settings.loads.size(); ++column) {
+                            // the output rises on the input's rise when positive
+                            const EdgeReading& rise = reading[column][arc.positive ? 0 : 1];
+                            const EdgeReading& fall = reading[column][arc.positive ? 1 : 0];
+                            timing.cell_rise.values[row][column] = rise.outputs.at(output).delay;
+                            timing.rise_transition.values[row][column] = rise.outputs.at(output).slew;
+                            timing.cell_fall.values[row][column] = fall.outputs.at(output).delay;
+                            timing.fall_transition.values[row][column] = fall.outputs.at(output).slew;
+                            power.rise.values[row][column] = rise.energy / static_cast<double>(rise.outputs.size());
+                            power.fall.values[row][column] = fall.energy / static_cast<double>(fall.outputs.size());
+                        }
+                    }
+                    timings.push_back(timing);
+                    powers.push_back(power);
+                }
+                if (timings.size() > 1) {
+                    std::vector<const liberty::Timing*> states;
+                    bool positive = true, negative = true;
+                    for (const auto& timing : timings) {
+                        states.push_back(&timing);
+                        positive = positive && timing.sense == "positive_unate";
+                        negative = negative && timing.sense == "negative_unate";
+                    }
+                    liberty::Timing any = slowest(states);
+                    any.when.clear();
+                    any.sdf_cond.clear();
+                    any.sense = positive ? "positive_unate" : negative ? "negative_unate" : "non_unate";
+                    liberty::Power mean = powers[0];
+                    mean.when.clear();
+                    for (size_t row = 0; row < mean.rise.values.size(); ++row) {
+                        for (size_t column = 0; column < mean.rise.values[row].size(); ++column) {
+                            double rise = 0, fall = 0;
+                            for (const auto& power : powers) {
+                                rise += power.rise.values[row][column];
+                                fall += power.fall.values[row][column];
+                            }
+                            mean.rise.values[row][column] = rise / static_cast<double>(powers.size());
+                            mean.fall.values[row][column] = fall / static_cast<double>(powers.size());
+                        }
+                    }
+                    timings.push_back(any);
+                    powers.push_back(mean);
+                }
+                pin.timing.insert(pin.timing.end(), timings.begin(), timings.end());
+                pin.power.insert(pin.power.end(), powers.begin(), powers.end());
+            }
+            cell.pins.push_back(pin);
+        }
+        for (size_t input = 0; input < plan.cell.inputs.size(); ++input) {
+            liberty::Pin pin;
+            pin.name = plan.cell.inputs[input];
+            pin.direction = "input";
+            std::vector<double> rises, falls;
+            for (const auto& [key, reading] : readings) {
+                if (std::get<0>(key) != input || std::get<2>(key) != plan.slews.front()) continue;
+                rises.push_back(std::abs(reading[0][0].charge) / settings.corner.vdd);
+                falls.push_back(std::abs(reading[0][1].charge) / settings.corner.vdd);
+            }
+            auto& cap = pin.capacitance;
+            for (auto [values, mean, low, high] :
+                 {std::tuple{&rises, &cap.rise, &cap.rise_low, &cap.rise_high},
+                  std::tuple{&falls, &cap.fall, &cap.fall_low, &cap.fall_high}}) {
+                double sum = 0;
+                *low = *high = values->front();
+                for (double value : *values) {
+                    sum += value;
+                    *low = std::min(*low, value);
+                    *high = std::max(*high, value);
+                }
+                *mean = sum / static_cast<double>(values->size());
+            }
+            cell.pins.push_back(pin);
+        }
+        library.cells.push_back(cell);
+    }
+    std::printf("ovchar: %s: %zu runs on %d workers, %.1f s CPU, %.1f s wall\n", settings.corner.name.c_str(),
+                jobs.size(), settings.workers, cpu, wall);
+    std::fflush(stdout);
+    return library;
+}
+
+}  // namespace characterise
