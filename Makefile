@@ -105,7 +105,7 @@ verilog: build/lib/ovadder_tt.lib $(OVCHAR)
 signoff: cells benches lib verilog
 	signoff run signoff/ovadder.toml
 
-test: $(OVGEN) $(OVCHAR)
+test: $(OVGEN) $(OVCHAR) $(EXTRACTED)
 	$(PYTHON) -m pytest -q tests
 
 views: cells benches lib verilog

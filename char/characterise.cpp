@@ -108,9 +108,9 @@ std::string state_name(const logic::Cell& cell, unsigned state, size_t input) {
 
 Reading read_run(const Settings& settings, const logic::Cell& cell, const Run& run) {
     fs::path file = run.folder / "out.raw";
-    raw::Plot plot = raw::read(file);
     std::string where = file.string();
     try {
+        raw::Plot plot = raw::read(file);
         Timeline line = timeline(settings, settings.slews.at(run.slew));
         const auto& time = plot["time"];
         if (time.back() < line.stop * (1 - 1e-6))
@@ -153,7 +153,7 @@ Reading read_run(const Settings& settings, const logic::Cell& cell, const Run& r
         }
         return reading;
     } catch (const raw::Error& error) {
-        throw Error(where + ": " + error.what());
+        throw Error(error.what());
     } catch (const wave::Error& error) {
         throw Error(where + ": " + error.what());
     } catch (const Error& error) {
@@ -194,8 +194,8 @@ std::string leakage_deck(const Settings& settings, const logic::Cell& cell, cons
 
 std::vector<double> read_leakage(const Settings& settings, const logic::Cell& cell, const fs::path& folder) {
     fs::path file = folder / "out.raw";
-    raw::Plot plot = raw::read(file);
     try {
+        raw::Plot plot = raw::read(file);
         if (plot.points() != 1) throw Error("an operating point has one point, not " + std::to_string(plot.points()));
         std::vector<double> watts;
         double vdd = settings.corner.vdd;
@@ -208,6 +208,8 @@ std::vector<double> read_leakage(const Settings& settings, const logic::Cell& ce
         }
         return watts;
     } catch (const raw::Error& error) {
+        throw Error(error.what());
+    } catch (const Error& error) {
         throw Error(file.string() + ": " + error.what());
     }
 }
@@ -296,8 +298,12 @@ liberty::Timing slowest(const std::vector<const liberty::Timing*>& states) {
     const auto& shape = found.cell_rise;
     for (const auto* state : states)
         for (const auto* table : {&state->cell_rise, &state->cell_fall, &state->rise_transition, &state->fall_transition})
+        {
             if (table->values.size() != shape.values.size() || table->slews != shape.slews || table->loads != shape.loads)
                 throw Error("side states with tables of different shapes");
+            for (const auto& row : table->values)
+                if (row.size() != shape.loads.size()) throw Error("side states with tables of different shapes");
+        }
     for (size_t row = 0; row < shape.values.size(); ++row) {
         for (size_t column = 0; column < shape.values[row].size(); ++column) {
             for (const auto* state : states) {

@@ -43,8 +43,15 @@ std::vector<Corner> parse(const std::string& content, const std::string& where) 
     for (std::string line; std::getline(lines, line);) {
         ++number_of_line;
         std::string at = where + " line " + std::to_string(number_of_line);
-        size_t hash = line.find('#');
-        if (hash != std::string::npos && line.find('"') == std::string::npos) line = line.substr(0, hash);
+        // a comment starts at a # outside quotes
+        bool quoted = false;
+        for (size_t k = 0; k < line.size(); ++k) {
+            if (line[k] == '"') quoted = !quoted;
+            if (line[k] == '#' && !quoted) {
+                line = line.substr(0, k);
+                break;
+            }
+        }
         line = trim(line);
         if (line.empty()) continue;
         if (line.front() == '[') {
@@ -77,6 +84,9 @@ std::vector<Corner> parse(const std::string& content, const std::string& where) 
             if (*part != "typ" && *part != "bcs" && *part != "wcs")
                 throw Error(where + ": corner " + found[k].name + ": res and cap are typ, bcs or wcs");
     }
+    for (size_t k = 0; k < found.size(); ++k)
+        for (size_t other = 0; other < k; ++other)
+            if (found[k].name == found[other].name) throw Error(where + ": two corners named " + found[k].name);
     if (found.empty()) throw Error(where + ": no [[corner]]");
     return found;
 }

@@ -12,6 +12,7 @@ namespace {
 constexpr double ns = 1e-9, pF = 1e-12, pW = 1e-12, pJ = 1e-12;
 
 std::string number(double value) {
+    if (!std::isfinite(value)) throw Error("a figure that is not finite");
     char text[32];
     std::snprintf(text, sizeof text, "%.6g", value);
     return text;

@@ -1,6 +1,7 @@
 // ovchar: the ovadder characteriser. Writes bench decks, runs ngspice for Liberty, writes Verilog.
 #include <cctype>
 #include <cstdlib>
+#include <sched.h>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -145,6 +146,14 @@ double positive(const std::string& text, const std::string& what) {
     return value;
 }
 
+// the cores this process may run on, as nproc counts them under taskset
+int cores() {
+    cpu_set_t set;
+    CPU_ZERO(&set);
+    if (sched_getaffinity(0, sizeof set, &set) == 0 && CPU_COUNT(&set) > 0) return CPU_COUNT(&set);
+    return std::max(1u, std::thread::hardware_concurrency());
+}
+
 std::vector<std::string> split(const std::string& text) {
     std::vector<std::string> items;
     std::string item;
@@ -185,7 +194,7 @@ int liberty_file(const std::vector<std::string>& args) {
     if (found.count("--max-step")) settings.max_step = found["--max-step"];
     if (found.count("--reltol")) settings.reltol = positive(found["--reltol"], "--reltol");
     if (found.count("--trtol")) settings.trtol = positive(found["--trtol"], "--trtol");
-    settings.workers = static_cast<int>(std::thread::hardware_concurrency());
+    settings.workers = cores();
     if (found.count("--jobs")) settings.workers = static_cast<int>(positive(found["--jobs"], "--jobs"));
     if (settings.workers < 1) settings.workers = 1;
     auto cells = split(required(found, "--cells"));
@@ -193,9 +202,8 @@ int liberty_file(const std::vector<std::string>& args) {
     liberty::Library library;
     try {
         library = characterise::library(settings, cells);
-    } catch (const characterise::Error& error) {
-        throw Failure(error.what());
-    } catch (const logic::Error& error) {
+    } catch (const std::runtime_error& error) {
+        // raw, wave, logic, template and characterisation faults alike: one line, no Liberty
         throw Failure(error.what());
     }
     const auto& corner = settings.corner;

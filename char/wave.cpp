@@ -88,7 +88,7 @@ Edge edge(const std::vector<double>& time, const std::vector<double>& y, bool ri
         throw Error(std::string("output should ") + way + " but starts at " + std::to_string(start) + " V");
     auto half = crossing(time, y, 0.5 * vdd, rising, from, to, true);
     if (!half) throw Error(std::string("output never crosses 50% to ") + way + " before the next input edge");
-    if (rising ? end < 0.9 * vdd : end > 0.1 * vdd)
+    if (std::abs(end - (rising ? vdd : 0.0)) > 0.1 * vdd)
         throw Error(std::string("output has not settled after its ") + way + ": " + std::to_string(end) + " V");
     double near = rising ? 0.2 * vdd : 0.8 * vdd, far = rising ? 0.8 * vdd : 0.2 * vdd;
     auto before = crossing(time, y, near, rising, from, *half, true);

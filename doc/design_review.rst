@@ -74,9 +74,12 @@ kind of review and are added here.
        state over all sources. Core levels are read 6 ns after each
        transition, worst over the predecessors, and are checked against a
        second transient that enters the same states by another walk.
-     - The comparison bench, the second-walk test and ``signoff`` arcs, in the
-       characterisation issue. Pending rows ``plan:bench:comparison``,
-       ``plan:crosscheck:*`` and ``ovadder:arcs:run``.
+     - Liberty leakage is covered now: ``ovchar liberty`` takes each input
+       state's leakage from one operating point over all sources, and
+       signoff's arcs check holds three states of every drawn cell within
+       1.35 at tt and ss. Static power and core levels come with the
+       comparison bench and its second-walk test. Pending rows
+       ``plan:bench:comparison`` and ``plan:crosscheck:*``.
    * - R4
      - With the supply step 200 ps before the carry launch, eight kit
        inverters at ss give 329.397 ps, which equals the delay at a steady
@@ -96,8 +99,10 @@ kind of review and are added here.
      - Seven copies of a cell with seven loads share one transient in which
        the input rises and then falls, so a slice needs 126 transients a
        corner. Every CI step prints its time. The 8-core limit is set by S5.
-     - The step timings printed by ``.ci/run``. The measured sign-off time is
-       recorded in ``doc/architecture_notes.md``.
+     - The step timings printed by ``.ci/run``, with the CPU and wall time
+       of each Liberty corner that ``ovchar`` prints. The measured times,
+       including 13.2 CPU-minutes for the Liberty of four logic cells at two
+       corners, are recorded in ``doc/architecture_notes.md``.
    * - R6
      - ``make`` rewrote ``lef/``, ``lib/`` and ``verilog/`` before
        ``signoff run``. A ``[[rebuilt]]`` entry then compared a file with
@@ -107,9 +112,10 @@ kind of review and are added here.
      - The build writes only under ``build/``, and only ``make views``
        refreshes the committed folders. Each ``[[rebuilt]]`` entry pairs a
        committed view with its fresh copy in ``build/``.
-     - Covered now. ``make views`` copies ``build/lef`` into ``lef/``, and the
-       ``[[rebuilt]]`` entry in ``signoff/ovadder.toml`` compares
-       ``lef/*.lef`` with ``build/lef/*.lef``.
+     - Covered now. ``make views`` copies ``build/lef``, ``build/lib`` and
+       ``build/verilog`` into ``lef/``, ``lib/`` and ``verilog/``, and the
+       ``[[rebuilt]]`` entries in ``signoff/ovadder.toml`` compare each with
+       its fresh copy.
    * - R7
      - In the earlier 8T slice, going from (1,0,1) to (0,0,1) turns off both
        carry NMOS, and CO floats at its old 1. The arcs A to CO falling when

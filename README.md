@@ -9,11 +9,13 @@ The layout is drawn by our own C++17 generator, `ovgen`, from the numbers in `te
 On a fresh machine of the project's kind, as root, from the repository's root:
 
 ```
-.ci/setup && make         # builds every cell into build/ and runs sign-off
-.ci/setup && make test    # builds ovgen and ovchar and runs the tests
+.ci/setup && make         # builds every cell, its Liberty and Verilog into build/, and runs sign-off
+.ci/setup && make test    # builds ovgen and ovchar, extracts the cells and runs the tests
 ```
 
-`.ci/setup` installs the compiler, the Boost headers and Python's venv from Debian, and pytest, gdstk, numpy and klayout from PyPI into `.venv` (`requirements.txt`). CI runs `.ci/run`, which does both and prints each step's time.
+`.ci/setup` installs the compiler, the Boost headers and Python's venv from Debian, and pytest, gdstk, numpy and klayout from PyPI into `.venv` (`requirements.txt`). CI runs `.ci/run`, which does both and prints each step's time. `make test` first extracts the drawn cells with `signoff extract`, because some tests simulate those netlists.
+
+`make lib` characterises every drawn cell with `ovchar` at the tt and ss corners of the limits file, and prints the CPU and wall time of each corner. It runs one ngspice a core and takes about 13 CPU-minutes. `doc/liberty.md` describes the library.
 
 ## Sign-off
 
@@ -42,13 +44,13 @@ Row cells are CLASS CORE on the site `ovSite` (0.48 um by 3.78 um) and carry no 
 |---|---|
 | `template/slice.h` | template numbers |
 | `src/` | `ovgen`: geometry core, GDSII and LEF writers, devices, one file per cell |
-| `char/` | `ovchar`: writes the bench decks from their templates |
+| `char/` | `ovchar`: bench decks from their templates, Liberty from ngspice runs, Verilog from Liberty |
 | `benches/` | deck templates, and the decks that `ovchar` writes from them |
 | `benches/published/` | the published 8T cores as schematic-only subcircuits and their truth benches, `doc/published_8t.md` |
 | `cdl/` | schematics, written by hand |
-| `lef/` | committed LEF views, refreshed by `make views` |
+| `lef/`, `lib/`, `verilog/` | committed LEF, Liberty (tt and ss) and Verilog views, refreshed by `make views` |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | pytest tests, with our own inputs in `tests/cases/` |
-| `doc/` | architecture notes, design review, one note for each adder slice |
+| `doc/` | architecture notes, design review, one note for each adder slice, the library's Liberty |
 
-Everything that `make` writes goes to `build/`, and `make views` copies the LEF views and the generated decks into the committed folders, where signoff's `[[rebuilt]]` entries compare them with the fresh build. GDS files and extracted netlists are never committed.
+Everything that `make` writes goes to `build/`, and `make views` copies the LEF, Liberty and Verilog views and the generated decks into the committed folders, where signoff's `[[rebuilt]]` entries compare them with the fresh build. GDS files and extracted netlists are never committed.

@@ -34,6 +34,23 @@ The 8T slices have more nets that cross each other in the middle of the cell tha
 
 signoff takes a cell's `height_um` from the bounding box of its GDS. The rails are centred on the cell's edges and the NWell runs 0.31 um past the top, as the template requires and as the kit's own cells are drawn, so every cell measures 4.31 um against the 3.78 um of the height rows. These rows stay in `signoff/pending` with a reason that starts with 'tool:'. In their place, `tests/test_template.py` checks that the LEF SIZE and the prBoundary of every cell are 3.78 um high. The area figure that signoff reports for a row cell (5.4432 um2 for `ov_inv_1`) is taken from the placement size. For an adder slice it is taken from the bounding box, 43.44 um2 against the 38.10 um2 of its LEF SIZE, which still meets the area rows.
 
+## Liberty time step
+
+A table row of a slice is one transient of seven copies, and a slice needs 84 of them a corner, so the solver's step sets most of the Liberty budget. We timed one row on the extracted mirror slice (A rising then falling with B = 0 and CI = 1, seven loads, S and CO both switching) at the quickest and slowest slew of the grid, at tt and ss, against a run with a 1 ps largest step. `make steps` runs it through `ovchar steps`, which prints each setting's CPU time and its worst difference from the 1 ps run over the 28 delays and 28 slews of the row.
+
+| Largest step, reltol, trtol | CPU a run | Worst delay difference | Worst slew difference |
+|---|---|---|---|
+| 1 ps, 1e-3, 7 (reference) | 39 s to 56 s | | |
+| 5 ps, 1e-3, 7 | 7.9 s to 11.6 s | 0.14 ps (0.10%) | 0.17 ps (0.73%) |
+| 10 ps, 1e-3, 7 | 4.5 s to 6.2 s | 0.59 ps (0.49%) | 0.82 ps (3.48%) |
+| 20 ps, 1e-3, 7 | 2.6 s to 3.6 s | 1.70 ps (1.24%) | 3.39 ps (14.32%) |
+| 100 ps, 1e-3, 7 | 1.1 s to 1.4 s | 14.68 ps (9.19%) | 66.87 ps (175%) |
+| 100 ps, 1e-4, 0.1 (chosen) | 2.5 s to 2.9 s | 0.71 ps (0.12%) | 0.46 ps (0.54%) |
+
+Each difference is the worst over the four runs (tt and ss, 18.6 ps and 2507 ps), in ps and in percent each on its own,, from `make steps` at commit 3601415, four studies at once on 8 cores. The small loads' slews of about 25 ps set the limit: a fixed step needs 5 ps to keep them well inside 2 ps, and costs three to four times as much as the chosen setting. With tighter local tolerances the solver takes fine steps on the edges by itself and long ones over the settled 10 ns holds, so the chosen setting keeps every delay within 0.71 ps and every slew within 0.46 ps at under 3 s a run. The plan's review had found 3.4 s to 6.8 s a run on the schematic with a 10 ps step.
+
+The three drawn slices and `ov_inv_1` need 263 runs a corner (252 for the slices, 7 for the inverter and a DC run for each cell's leakage). `make lib` took 399 s and 391 s of CPU for tt and ss (51 s and 54 s on 8 cores) at commit 3601415, 13.2 CPU-minutes of the 40 that the plan gives Liberty. All six slices at seven slews would take about 26 CPU-minutes, so every slice keeps the kit's seven slew points.
+
 ## Budgets
 
 CI must end within 60 minutes on a machine that may have 2 cores, where most steps run about four times as long. CI is therefore held to 15 minutes on 8 cores, the limit that the second review of the plan derived (case S5 of `doc/design_review.rst`), in place of the plan's 25 minutes.
