@@ -92,6 +92,11 @@ std::string spiceinit(const fs::path& kit) {
 
 bool is_slice(const std::string& cell) { return cell.rfind("ov_fa_", 0) == 0; }
 
+// a reader's message, with the file in front unless it names it already
+std::string located(const std::string& message, const std::string& where) {
+    return message.rfind(where, 0) == 0 ? message : where + ": " + message;
+}
+
 struct EdgeReading {
     std::map<std::string, wave::Edge> outputs;  // the outputs that switched
     double energy = 0;                          // J, internal: less the loads' half CV2
@@ -153,7 +158,7 @@ Reading read_run(const Settings& settings, const logic::Cell& cell, const Run& r
         }
         return reading;
     } catch (const raw::Error& error) {
-        throw Error(error.what());
+        throw Error(located(error.what(), where));
     } catch (const wave::Error& error) {
         throw Error(where + ": " + error.what());
     } catch (const Error& error) {
@@ -208,7 +213,7 @@ std::vector<double> read_leakage(const Settings& settings, const logic::Cell& ce
         }
         return watts;
     } catch (const raw::Error& error) {
-        throw Error(error.what());
+        throw Error(located(error.what(), file.string()));
     } catch (const Error& error) {
         throw Error(file.string() + ": " + error.what());
     }

@@ -44,7 +44,9 @@ kind of review and are added here.
        ``published_xnor8``, ``doc/published_8t.md``). Resized, both published
        cores pass all 56 steps, the XOR core with its carry node 54 mV from
        the switching point at ss. Pending row ``plan:bench:truth`` for the
-       three slices not drawn yet.
+       three slices not drawn yet. ``ovchar liberty`` refuses an output that
+       never crosses 50% before the next input edge and writes no Liberty
+       (``tests/test_ovchar.py``).
    * - R2
      - Energy and leakage were counted from VDD alone. In the 8T XOR slice at
        tt, the operating point in state (1,0,0) draws 176 uA from input A and
@@ -101,8 +103,8 @@ kind of review and are added here.
        corner. Every CI step prints its time. The 8-core limit is set by S5.
      - The step timings printed by ``.ci/run``, with the CPU and wall time
        of each Liberty corner that ``ovchar`` prints. The measured times,
-       including 13.2 CPU-minutes for the Liberty of four logic cells at two
-       corners, are recorded in ``doc/architecture_notes.md``.
+       including 13 to 14 CPU-minutes for the Liberty of four logic cells at
+       two corners, are recorded in ``doc/architecture_notes.md``.
    * - R6
      - ``make`` rewrote ``lef/``, ``lib/`` and ``verilog/`` before
        ``signoff run``. A ``[[rebuilt]]`` entry then compared a file with

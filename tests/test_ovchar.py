@@ -540,6 +540,7 @@ GARBLES = {
     "padded": lambda path: path.write_bytes(path.read_bytes() + bytes(8)),
     "points": recount,
     "text": lambda path: path.write_text("* not a raw file\n.end\n"),
+    "vector renamed": lambda path: path.write_bytes(path.read_bytes().replace(b"i(vdd_0)", b"i(vdx_0)", 1)),
 }
 RAW_FILES = {"arc": Path("tt/ov_inv_1/A_s3/out.raw"), "leakage": Path("tt/ov_inv_1/leakage/out.raw")}
 

@@ -15,7 +15,7 @@ On a fresh machine of the project's kind, as root, from the repository's root:
 
 `.ci/setup` installs the compiler, the Boost headers and Python's venv from Debian, and pytest, gdstk, numpy and klayout from PyPI into `.venv` (`requirements.txt`). CI runs `.ci/run`, which does both and prints each step's time. `make test` first extracts the drawn cells with `signoff extract`, because some tests simulate those netlists.
 
-`make lib` characterises every drawn cell with `ovchar` at the tt and ss corners of the limits file, and prints the CPU and wall time of each corner. It runs one ngspice a core and takes about 13 CPU-minutes. `doc/liberty.md` describes the library.
+`make lib` characterises every drawn cell with `ovchar` at the tt and ss corners of the limits file, and prints the CPU and wall time of each corner. It runs one ngspice a core and takes 13 to 14 CPU-minutes. `doc/liberty.md` describes the library.
 
 ## Sign-off
 

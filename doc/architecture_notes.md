@@ -49,7 +49,7 @@ A table row of a slice is one transient of seven copies, and a slice needs 84 of
 
 Each difference is the worst over the four runs (tt and ss, 18.6 ps and 2507 ps), in ps and in percent each on its own,, from `make steps` at commit 3601415, four studies at once on 8 cores. The small loads' slews of about 25 ps set the limit: a fixed step needs 5 ps to keep them well inside 2 ps, and costs three to four times as much as the chosen setting. With tighter local tolerances the solver takes fine steps on the edges by itself and long ones over the settled 10 ns holds, so the chosen setting keeps every delay within 0.71 ps and every slew within 0.46 ps at under 3 s a run. The plan's review had found 3.4 s to 6.8 s a run on the schematic with a 10 ps step.
 
-The three drawn slices and `ov_inv_1` need 263 runs a corner (252 for the slices, 7 for the inverter and a DC run for each cell's leakage). `make lib` took 399 s and 391 s of CPU for tt and ss (51 s and 54 s on 8 cores) at commit 3601415, 13.2 CPU-minutes of the 40 that the plan gives Liberty. All six slices at seven slews would take about 26 CPU-minutes, so every slice keeps the kit's seven slew points.
+The three drawn slices and `ov_inv_1` need 263 runs a corner (252 for the slices, 7 for the inverter and a DC run for each cell's leakage). `make lib` took 399 s and 391 s of CPU for tt and ss (51 s and 54 s on 8 cores) at commit 3601415, 13.2 CPU-minutes of the 40 that the plan gives Liberty, and 14.2 CPU-minutes in the CI run of the Budgets table below. All six slices at seven slews would take about 26 CPU-minutes, so every slice keeps the kit's seven slew points.
 
 ## Budgets
 
@@ -57,14 +57,14 @@ CI must end within 60 minutes on a machine that may have 2 cores, where most ste
 
 | Step | Plan on 8 cores | Measured on 8 cores | Measured on 2 cores |
 |---|---|---|---|
-| Set-up (apt, venv) | 1 min | 12 s | 14 s |
-| Build of all cells and bench decks | 0.5 min | 10 s | 19 s |
-| signoff extract of all cells | 1 min | inside the sign-off step | inside the sign-off step |
-| Liberty, two corners, six slices | 4 min | not built yet | not built yet |
+| Set-up (apt, venv) | 1 min | 9 s | 9 s |
+| Build of all cells and bench decks | 0.5 min | 9 s | 20 s |
+| signoff extract of the logic cells | 1 min | 1 s | 2 s |
+| Liberty, two corners | 4 min | 109 s (851 s CPU) | 398 s (796 s CPU) |
 | Comparison and array benches | 2 min | not built yet | not built yet |
 | Routed block | 3 min | not built yet | not built yet |
-| signoff run, both configurations with faults | 3 min | 35 s | 108 s |
-| Tests | 0.5 min | 39 s | 108 s |
-| Total | 15 min | 96 s | 249 s |
+| signoff run, both configurations with faults | 3 min | 33 s | 103 s |
+| Tests | 0.5 min | 37 s | 91 s |
+| Total | 15 min | 198 s | 623 s |
 
-The 8-core column comes from `.ci/run` on a clean clone of main at commit 06a41e5 and the 2-core column from one at commit a5817dd, whose cells and benches are the same, both run on 2026-12-19 with an empty HOME. The 2-core run was restricted with `taskset -c 0,1`, which `nproc` honours, so make, the tests and signoff ran on two cores. The sign-off step covers `signoff/ovadder.toml` alone: four row cells, three slices with their truth benches on the extracted netlists at tt and ss, the two published 8T cores on the schematic at tt and ss, and one fault, whose copy rebuilds the cells and runs LVS. Each truth bench is about 8 s of ngspice a corner. The test step runs the bench's deck six more times on behavioral cells and 14 times on the 8T cells' schematics (the cells with and without each added device), plus ten DC sweeps for the switching points, one ngspice thread a run and no more runs at once than there are cores. The test step grew from 13 s to 39 s on 8 cores with the 8T cells, and it is the step that grows most on 2 cores. Later issues must measure again as each step is added.
+The 8-core column comes from `.ci/run` on a clean clone of main at commit fc32b42 and the 2-core column from one at commit 3601415, which built the same cells and Liberty, both run on 2026-12-19 with an empty HOME. The 2-core run was restricted with `taskset -c 0,1`, which `nproc` honours. At 3601415 `ovchar` still counted its workers with `std::thread::hardware_concurrency`, which ignores the restriction, so it ran eight ngspice processes on the two cores. Its CPU time (796 s) came out close to the 8-core run's (851 s), and its wall time is bounded by the two cores as on a 2-core machine. The CPU figures are the sum over both corners that `ovchar` prints. The Liberty covers `ov_inv_1`, the three drawn slices and the three physical cells. The sign-off step covers `signoff/ovadder.toml` alone: four row cells, three slices with their truth benches, the two published 8T cores, the logic, liberty and arcs checks of every drawn cell at tt and ss, and one fault. The test step includes `tests/test_ovchar.py`, which characterises a small inverter of its own and reads it back, and `tests/test_history.py`, which simulates the extracted xor8 slice three times. Later issues must measure again as each step is added.
