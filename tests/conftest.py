@@ -74,13 +74,11 @@ def template(ovgen):
     return parse_template(result.stdout)
 
 
-@pytest.fixture(scope="session")
-def compile_case(ovgen, tmp_path_factory):
-    """Builds tests/cases/NAME.cpp against the geometry core, once per session."""
+def case_builder(folder, objects, flags):
+    """Compiles tests/cases/NAME.cpp with the given objects into folder, once each."""
     assert shutil.which("g++"), "g++ not found"
-    for path in CORE_OBJECTS:
+    for path in objects:
         assert path.is_file(), f"{path} missing after make"
-    folder = tmp_path_factory.mktemp("cases")
     built = {}
 
     def build(name):
@@ -88,15 +86,20 @@ def compile_case(ovgen, tmp_path_factory):
             source = CASES / f"{name}.cpp"
             assert source.is_file(), f"{source} missing"
             binary = folder / name
-            command = ["g++", "-std=c++17", "-O2", "-Wall", "-Wextra",
-                       f"-I{REPO / 'src'}", f"-I{REPO / 'template'}",
-                       str(source), *map(str, CORE_OBJECTS), "-o", str(binary)]
+            command = ["g++", "-std=c++17", "-Wall", "-Wextra", *flags, str(source), *map(str, objects), "-o", str(binary)]
             result = run(command)
             assert result.returncode == 0, f"{name} did not compile:\n{result.stderr}"
             built[name] = binary
         return built[name]
 
     return build
+
+
+@pytest.fixture(scope="session")
+def compile_case(ovgen, tmp_path_factory):
+    """Builds tests/cases/NAME.cpp against the geometry core, once per session."""
+    return case_builder(tmp_path_factory.mktemp("cases"), CORE_OBJECTS,
+                        ["-O2", f"-I{REPO / 'src'}", f"-I{REPO / 'template'}"])
 
 
 @pytest.fixture(scope="session")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, REPO, run
+from conftest import CASES, REPO, case_builder, run
 
 OVCHAR = REPO / "build" / "bin" / "ovchar"
 LIMITS = REPO / "signoff" / "ovadder.limits.toml"
@@ -39,23 +39,8 @@ def ovchar():
 @pytest.fixture(scope="session")
 def driver(ovchar, tmp_path_factory):
     """Builds tests/cases/NAME.cpp against ovchar's objects, once a session."""
-    assert shutil.which("g++"), "g++ not found"
-    folder = tmp_path_factory.mktemp("drivers")
-    built = {}
-
-    def build(name):
-        if name not in built:
-            source = CASES / f"{name}.cpp"
-            assert source.is_file(), f"{source} missing"
-            binary = folder / name
-            command = ["g++", "-std=c++17", "-O1", "-Wall", "-Wextra", "-Werror", "-pthread",
-                       f"-I{REPO / 'char'}", str(source), *map(str, CHAR_OBJECTS), "-o", str(binary)]
-            result = run(command)
-            assert result.returncode == 0, f"{name} did not compile:\n{result.stderr}"
-            built[name] = binary
-        return built[name]
-
-    return build
+    return case_builder(tmp_path_factory.mktemp("drivers"), CHAR_OBJECTS,
+                        ["-O1", "-Werror", "-pthread", f"-I{REPO / 'char'}"])
 
 
 @pytest.fixture(scope="session")
@@ -619,7 +604,10 @@ def test_good_limits_file_is_read(inverter, tmp_path, text):
     out.mkdir()
     result = run(liberty_command(inverter.extracted, inverter.lef, inverter.work, out / "ovadder_tt.lib", limits))
     assert result.returncode == 0, result.stderr
-    assert (out / "ovadder_tt.lib").read_bytes() == inverter.lib.read_bytes()
+    # the header comment names the limits file, and everything after it must match
+    written, first = (out / "ovadder_tt.lib").read_text(), inverter.lib.read_text()
+    assert str(limits) in written.split("library (")[0]
+    assert written.split("library (", 1)[1] == first.split("library (", 1)[1]
 
 
 @pytest.mark.parametrize("name", BAD_LIMITS)
