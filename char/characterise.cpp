@@ -90,8 +90,6 @@ std::string spiceinit(const fs::path& kit) {
     return text + "set num_threads=1\nset ng_nomodcheck\n";
 }
 
-bool is_slice(const std::string& cell) { return cell.rfind("ov_fa_", 0) == 0; }
-
 // a reader's message, with the file in front unless it names it already
 std::string located(const std::string& message, const std::string& where) {
     return message.rfind(where, 0) == 0 ? message : where + ": " + message;
@@ -392,12 +390,7 @@ liberty::Library library(const Settings& settings, const std::vector<std::string
         for (const auto& pin : plan.cell.outputs)
             if (std::find(plan.ports.begin(), plan.ports.end(), pin) == plan.ports.end())
                 throw Error(netlist.string() + ": " + name + " has no port " + pin);
-        const auto& chosen = is_slice(name) && !settings.slice_slews.empty() ? settings.slice_slews : settings.slews;
-        for (double slew : chosen) {
-            auto at = std::find(settings.slews.begin(), settings.slews.end(), slew);
-            if (at == settings.slews.end()) throw Error("slice slew " + number(slew) + " is not on the kit's grid");
-            plan.slews.push_back(static_cast<size_t>(at - settings.slews.begin()));
-        }
+        for (size_t slew = 0; slew < settings.slews.size(); ++slew) plan.slews.push_back(slew);
         fs::path cell_folder = settings.work / settings.corner.name / name;
         for (size_t input = 0; input < plan.cell.inputs.size(); ++input) {
             for (unsigned state = 0; state < (1u << plan.cell.inputs.size()); ++state) {

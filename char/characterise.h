@@ -19,7 +19,6 @@ struct Error : std::runtime_error {
 struct Settings {
     corners::Corner corner;
     std::vector<double> slews, loads;           // s, F: the kit's 7 by 7 grid
-    std::vector<double> slice_slews;            // the adder slices' slews, a subset of `slews`
     std::string max_step = "100p";              // ngspice's largest time step
     double reltol = 1e-4, trtol = 0.1;          // tighter than ngspice's own, see doc/architecture_notes.md
     double hold = 10e-9;                        // after each input ramp, for the outputs to settle

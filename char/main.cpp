@@ -31,7 +31,6 @@ const char* usage =
     "                    [--netlist FILE]\n"
     "       ovchar liberty --limits FILE --corner NAME --cells CELL,... --extracted DIR --lef DIR\n"
     "                      --benches DIR --work DIR --out FILE [--jobs N] [--reuse]\n"
-    "                      [--max-step TIME] [--reltol X] [--trtol X] [--slice-slews NS,...]\n"
     "       ovchar verilog --lib FILE --out DIR [--slew NS] [--load PF]\n"
     "       ovchar steps --limits FILE --corner NAME --cell CELL --input PIN --state N --slew INDEX\n"
     "                    --extracted DIR --benches DIR --work DIR --try STEP/RELTOL/TRTOL,...\n"
@@ -162,6 +161,7 @@ std::vector<std::string> split(const std::string& text) {
         if (item.empty()) throw Failure("an empty item in '" + text + "'");
         items.push_back(item);
     }
+    if (items.empty() || text.back() == ',') throw Failure("an empty item in '" + text + "'");
     return items;
 }
 
@@ -195,17 +195,12 @@ characterise::Settings common_settings(const std::map<std::string, std::string>&
 int liberty_file(const std::vector<std::string>& args) {
     auto found = options(args,
                          {"--limits", "--corner", "--cells", "--extracted", "--lef", "--benches", "--work", "--out",
-                          "--jobs", "--max-step", "--reltol", "--trtol", "--slice-slews"},
+                          "--jobs"},
                          {"--reuse"});
     characterise::Settings settings = common_settings(found);
     settings.lef = required(found, "--lef");
     settings.work = required(found, "--work");
     settings.reuse = found.count("--reuse") > 0;
-    if (found.count("--slice-slews"))
-        for (const auto& slew : split(found["--slice-slews"])) settings.slice_slews.push_back(positive(slew, "slew") * 1e-9);
-    if (found.count("--max-step")) settings.max_step = found["--max-step"];
-    if (found.count("--reltol")) settings.reltol = positive(found["--reltol"], "--reltol");
-    if (found.count("--trtol")) settings.trtol = positive(found["--trtol"], "--trtol");
     settings.workers = cores();
     if (found.count("--jobs")) settings.workers = static_cast<int>(positive(found["--jobs"], "--jobs"));
     if (settings.workers < 1) settings.workers = 1;
@@ -228,9 +223,6 @@ int liberty_file(const std::vector<std::string>& args) {
         "Each adder slice has one arc a related pin and side state, under its when, and a default arc that holds "
         "the slowest side state at each table point. Internal energy is split evenly between the outputs that switch.",
     };
-    if (!settings.slice_slews.empty())
-        library.comments.push_back("The adder slices are characterised at " + std::to_string(settings.slice_slews.size()) +
-                                   " of the kit's input slews, to keep the runs within their budget.");
     std::string text;
     try {
         text = liberty::write(library);

@@ -730,3 +730,31 @@ def test_verilog_point_outside_the_table_is_refused(inverter, tmp_path, option, 
     assert result.returncode == 2
     line = check_refused(result, tmp_path)
     assert "outside the table's index" in line
+
+
+# the step study
+STEP_LINE = re.compile(r"ov_inv_1 tt slew 0\.0186 ns, max step (\S+), reltol (\S+), trtol (\S+): \S+ s CPU; worst against "
+                       r"the first: delay (\S+) ps \(\S+%\), slew (\S+) ps \(\S+%\)")
+
+
+def steps_command(inverter, work, trials):
+    return [str(OVCHAR), "steps", "--limits", str(LIMITS), "--corner", "tt", "--cell", "ov_inv_1", "--input", "A",
+            "--state", "0", "--slew", "0", "--extracted", str(inverter.extracted), "--benches", str(BENCHES),
+            "--work", str(work), "--try", trials]
+
+
+def test_step_study_compares_each_setting_with_the_first(inverter, tmp_path):
+    result = run(steps_command(inverter, tmp_path, "2p/1e-3/7,100p/1e-3/7"))
+    assert result.returncode == 0, result.stderr
+    found = [STEP_LINE.fullmatch(line) for line in result.stdout.splitlines()]
+    assert len(found) == 2 and all(found), result.stdout
+    assert found[0].groups() == ("2p", "1e-3", "7", "0.00", "0.00")
+    assert found[1].group(1) == "100p"
+    assert float(found[1].group(5)) > 1, "a 100 ps step should move the 1 fF copy's slew by picoseconds"
+
+
+@pytest.mark.parametrize("trials", ["10p/1e-3", "10p/x/7", "10p/1e-3/7,"])
+def test_step_study_refuses_a_garbled_setting(inverter, tmp_path, trials):
+    result = run(steps_command(inverter, tmp_path, trials))
+    assert result.returncode == 2
+    assert len(result.stderr.splitlines()) == 1 and result.stderr.startswith("ovchar: "), result.stderr

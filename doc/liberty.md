@@ -21,7 +21,7 @@ The library follows the kit's own Liberty, so a flow can mix our cells with `sg1
 | Load index | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 pF |
 | Largest load and slew | 0.3 pF on every output, 2.5074 ns on every input |
 
-Every cell has the full 7 by 7 grid. The budget would have allowed fewer slew points for the slices, but seven fit (see Runs below).
+Every cell has the full 7 by 7 grid. The plan allowed the slices fewer slew points, but all seven fit the Liberty budget (`doc/architecture_notes.md`).
 
 ## Arcs
 
