@@ -52,7 +52,7 @@ The solver runs with reltol 1e-4, trtol 0.1 and a 100 ps largest step, chosen ag
 
 ## History in the pass-transistor slices
 
-In `ov_fa_xor8_1` and `ov_fa_xnor8_1` some core nodes are held only by charge in some states, so a delay depends on the way the state was reached. `ovchar` reaches the state of each input's rising edge from its DC operating point and the state of its falling edge by that rise. In `ov_fa_xor8_1`, when CI falls with A = B = 0 at tt, 18.6 ps and 23.4 fF, S falls in 464 ps from the DC point of (0,0,1), and in 729 ps to 733 ps when (0,0,1) was entered from (0,0,0) 1 ns to 30 ns before (`tests/test_history.py` runs the DC point and 1 ns and 10 ns). An array always enters a state by a transition, so the tables keep the slower figure.
+In `ov_fa_xor8_1` and `ov_fa_xnor8_1` some core nodes are held only by charge in some states, so a delay depends on the way the state was reached. `ovchar` reaches the state of each input's rising edge from its DC operating point and the state of its falling edge by that rise. In `ov_fa_xor8_1`, when CI falls with A = B = 0 at tt, 18.6 ps and 23.4 fF, S falls in 464 ps from the DC point of (0,0,1), and in 729 ps to 733 ps when (0,0,1) was entered from (0,0,0) 1 ns to 30 ns before. `tests/test_history.py` runs the DC point, 1 ns and 10 ns in CI. The 3 ns, 6 ns and 30 ns figures come from an exploration run with the same deck outside the repository. An array always enters a state by a transition, so the tables keep the slower figure.
 
 signoff's arcs check tries several ways into a state before it fails a conditional arc, and every conditional arc passes. For a default arc it times each side state only from its DC operating point and tries other ways only for the state furthest outside. Five default-arc items of the two 8T slices therefore fail, and they stay in `signoff/pending` as a fault of the tool. `tests/test_liberty_views.py` stands in for them. It holds every default arc to the slowest conditional arc at every table point.
 
