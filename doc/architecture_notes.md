@@ -58,13 +58,13 @@ CI must end within 60 minutes on a machine that may have 2 cores, where most ste
 | Step | Plan on 8 cores | Measured on 8 cores | Measured on 2 cores |
 |---|---|---|---|
 | Set-up (apt, venv) | 1 min | 9 s | 9 s |
-| Build of all cells and bench decks | 0.5 min | 9 s | 20 s |
-| signoff extract of the logic cells | 1 min | 1 s | 2 s |
-| Liberty, two corners | 4 min | 109 s (851 s CPU) | 398 s (796 s CPU) |
+| Build of all cells and bench decks | 0.5 min | 9 s | 24 s |
+| signoff extract of the logic cells | 1 min | 1 s | 1 s |
+| Liberty, two corners | 4 min | 109 s (851 s CPU) | 426 s (849 s CPU) |
 | Comparison and array benches | 2 min | not built yet | not built yet |
 | Routed block | 3 min | not built yet | not built yet |
-| signoff run, both configurations with faults | 3 min | 33 s | 103 s |
-| Tests | 0.5 min | 37 s | 91 s |
-| Total | 15 min | 198 s | 623 s |
+| signoff run, both configurations with faults | 3 min | 33 s | 105 s |
+| Tests | 0.5 min | 37 s | 101 s |
+| Total | 15 min | 198 s | 666 s |
 
-The 8-core column comes from `.ci/run` on a clean clone of main at commit fc32b42 and the 2-core column from one at commit 3601415, which built the same cells and Liberty, both run on 2026-12-19 with an empty HOME. The 2-core run was restricted with `taskset -c 0,1`, which `nproc` honours. At 3601415 `ovchar` still counted its workers with `std::thread::hardware_concurrency`, which ignores the restriction, so it ran eight ngspice processes on the two cores. Its CPU time (796 s) came out close to the 8-core run's (851 s), and its wall time is bounded by the two cores as on a 2-core machine. The CPU figures are the sum over both corners that `ovchar` prints. The Liberty covers `ov_inv_1`, the three drawn slices and the three physical cells. The sign-off step covers `signoff/ovadder.toml` alone: four row cells, three slices with their truth benches, the two published 8T cores, the logic, liberty and arcs checks of every drawn cell at tt and ss, and one fault. The test step includes `tests/test_ovchar.py`, which characterises a small inverter of its own and reads it back, and `tests/test_history.py`, which simulates the extracted xor8 slice three times. Later issues must measure again as each step is added.
+The 8-core column comes from `.ci/run` on a clean clone of main at commit fc32b42 and the 2-core column from one at commit 4bd3b3b, which built the same cells and Liberty, both run on 2026-12-19 with an empty HOME. The 2-core run was restricted with `taskset -c 0,1`, which `nproc` and `ovchar` honour, so `ovchar` ran two workers. The CPU figures are the sum over both corners that `ovchar` prints. The Liberty covers `ov_inv_1`, the three drawn slices and the three physical cells. The sign-off step covers `signoff/ovadder.toml` alone: four row cells, three slices with their truth benches, the two published 8T cores, the logic, liberty and arcs checks of every drawn cell at tt and ss, and one fault. The test step includes `tests/test_ovchar.py`, which characterises a small inverter of its own and reads it back, and `tests/test_history.py`, which simulates the extracted xor8 slice three times. Later issues must measure again as each step is added.
