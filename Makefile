@@ -71,8 +71,9 @@ build/benches/published/truth_%.sp: benches/published/%.cir benches/truth.sp.in 
 
 benches: $(TRUTH_DECKS) $(PUBLISHED_DECKS)
 
-# the netlists that signoff simulates, with their own out folder so a sign-off run keeps its reports
-$(EXTRACTED): $(LOGIC_CELLS:%=cdl/%.cdl) | cells
+# the netlists that signoff simulates, with their own out folder so a sign-off run keeps its reports;
+# a new ovgen means new layouts, which `cells` writes before this runs
+$(EXTRACTED): $(OVGEN) $(LOGIC_CELLS:%=cdl/%.cdl) | cells
 	@mkdir -p $(dir $@)
 	signoff extract --out build/signoff/extract signoff/ovadder.toml $(LOGIC_CELLS)
 	touch $@

@@ -217,11 +217,11 @@ std::vector<double> read_leakage(const Settings& settings, const logic::Cell& ce
     }
 }
 
-liberty::Table table(const Settings& settings, const std::vector<size_t>& slews) {
+liberty::Table table(const Settings& settings) {
     liberty::Table found;
-    for (size_t slew : slews) found.slews.push_back(settings.slews[slew]);
+    found.slews = settings.slews;
     found.loads = settings.loads;
-    found.values.assign(slews.size(), std::vector<double>(settings.loads.size(), 0));
+    found.values.assign(settings.slews.size(), std::vector<double>(settings.loads.size(), 0));
     return found;
 }
 
@@ -367,7 +367,6 @@ liberty::Library library(const Settings& settings, const std::vector<std::string
     struct Plan {
         logic::Cell cell;
         std::vector<std::string> ports;
-        std::vector<size_t> slews;
         std::vector<Run> runs;
         fs::path leakage;
         double area = 0;
@@ -375,7 +374,7 @@ liberty::Library library(const Settings& settings, const std::vector<std::string
     std::vector<Plan> plans;
     std::vector<pool::Job> jobs;
     for (const auto& name : names) {
-        Plan plan{logic::describe(name), {}, {}, {}, {}, 0};
+        Plan plan{logic::describe(name), {}, {}, {}, 0};
         plan.area = lef_area(settings.lef / (name + ".lef"));
         if (plan.cell.physical) {
             plans.push_back(plan);
@@ -390,12 +389,11 @@ liberty::Library library(const Settings& settings, const std::vector<std::string
         for (const auto& pin : plan.cell.outputs)
             if (std::find(plan.ports.begin(), plan.ports.end(), pin) == plan.ports.end())
                 throw Error(netlist.string() + ": " + name + " has no port " + pin);
-        for (size_t slew = 0; slew < settings.slews.size(); ++slew) plan.slews.push_back(slew);
         fs::path cell_folder = settings.work / settings.corner.name / name;
         for (size_t input = 0; input < plan.cell.inputs.size(); ++input) {
             for (unsigned state = 0; state < (1u << plan.cell.inputs.size()); ++state) {
                 if (state & (1u << input)) continue;
-                for (size_t slew : plan.slews) {
+                for (size_t slew = 0; slew < settings.slews.size(); ++slew) {
                     Run run{name, input, state, slew,
                             cell_folder / (state_name(plan.cell, state, input) + "_s" + std::to_string(slew))};
                     plan.runs.push_back(run);
@@ -477,9 +475,9 @@ liberty::Library library(const Settings& settings, const std::vector<std::string
                     power.when = timing.when;
                     for (auto* t : {&timing.cell_rise, &timing.rise_transition, &timing.cell_fall,
                                     &timing.fall_transition, &power.rise, &power.fall})
-                        *t = table(settings, plan.slews);
-                    for (size_t row = 0; row < plan.slews.size(); ++row) {
-                        const Reading& reading = readings.at({input, arc.state, plan.slews[row]});
+                        *t = table(settings);
+                    for (size_t row = 0; row < settings.slews.size(); ++row) {
+                        const Reading& reading = readings.at({input, arc.state, row});
                         for (size_t column = 0; column < settings.loads.size(); ++column) {
                             // the output rises on the input's rise when positive
                             const EdgeReading& rise = reading[column][arc.positive ? 0 : 1];
@@ -534,7 +532,7 @@ liberty::Library library(const Settings& settings, const std::vector<std::string
             pin.direction = "input";
             std::vector<double> rises, falls;
             for (const auto& [key, reading] : readings) {
-                if (std::get<0>(key) != input || std::get<2>(key) != plan.slews.front()) continue;
+                if (std::get<0>(key) != input || std::get<2>(key) != 0) continue;
                 rises.push_back(std::abs(reading[0][0].charge) / settings.corner.vdd);
                 falls.push_back(std::abs(reading[0][1].charge) / settings.corner.vdd);
             }

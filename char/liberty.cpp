@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <sstream>
+#include <tuple>
 
 namespace liberty {
 
@@ -65,124 +66,118 @@ private:
 
 std::string write(const Library& library) {
     if (library.slews.empty() || library.loads.empty()) throw Error("a library needs its slews and loads");
-    Writer b;
-    b.line("library (" + library.name + ") {");
-    b.line("  delay_model : table_lookup;");
-    b.line("  capacitive_load_unit (1,pf);");
-    b.line("  current_unit : \"1uA\";");
-    b.line("  leakage_power_unit : \"1pW\";");
-    b.line("  pulling_resistance_unit : \"1kohm\";");
-    b.line("  time_unit : \"1ns\";");
-    b.line("  voltage_unit : \"1V\";");
-    b.line("  default_cell_leakage_power : 0;");
-    b.line("  default_fanout_load : 1;");
-    b.line("  default_inout_pin_cap : 0.006;");
-    b.line("  default_input_pin_cap : 0.006;");
-    b.line("  default_leakage_power_density : 0;");
-    b.line("  default_max_capacitance : " + number(library.loads.back() / pF) + ";");
-    b.line("  default_max_fanout : 8;");
-    b.line("  default_max_transition : " + number(library.slews.back() / ns) + ";");
-    b.line("  default_output_pin_cap : 0;");
-    for (const char* edge : {"fall", "rise"}) b.line(std::string("  input_threshold_pct_") + edge + " : 50;");
-    b.line("  nom_process : 1;");
-    b.line("  nom_temperature : " + number(library.temp) + ";");
-    b.line("  nom_voltage : " + number(library.vdd) + ";");
-    for (const char* edge : {"fall", "rise"}) b.line(std::string("  output_threshold_pct_") + edge + " : 50;");
-    b.line("  slew_derate_from_library : 1;");
-    for (const char* edge : {"fall", "rise"}) b.line(std::string("  slew_lower_threshold_pct_") + edge + " : 20;");
-    for (const char* edge : {"fall", "rise"}) b.line(std::string("  slew_upper_threshold_pct_") + edge + " : 80;");
-    b.line("  operating_conditions (" + library.name + ") {");
-    b.line("    process : 1;");
-    b.line("    temperature : " + number(library.temp) + ";");
-    b.line("    voltage : " + number(library.vdd) + ";");
-    b.line("  }");
-    b.line("  default_operating_conditions : " + library.name + ";");
+    Writer w;
+    for (const auto& comment : library.comments) w.line("/* " + comment + " */");
+    w.open("library", library.name);
+
+    // units and thresholds, as the kit gives them
+    w.attribute("delay_model", "table_lookup");
+    w.line("capacitive_load_unit (1,pf);");
+    w.quoted("current_unit", "1uA");
+    w.quoted("leakage_power_unit", "1pW");
+    w.quoted("pulling_resistance_unit", "1kohm");
+    w.quoted("time_unit", "1ns");
+    w.quoted("voltage_unit", "1V");
+    w.attribute("default_cell_leakage_power", "0");
+    w.attribute("default_fanout_load", "1");
+    w.attribute("default_inout_pin_cap", "0.006");
+    w.attribute("default_input_pin_cap", "0.006");
+    w.attribute("default_leakage_power_density", "0");
+    w.attribute("default_max_capacitance", number(library.loads.back() / pF));
+    w.attribute("default_max_fanout", "8");
+    w.attribute("default_max_transition", number(library.slews.back() / ns));
+    w.attribute("default_output_pin_cap", "0");
+    for (const char* edge : {"fall", "rise"}) w.attribute(std::string("input_threshold_pct_") + edge, "50");
+    w.attribute("nom_process", "1");
+    w.attribute("nom_temperature", number(library.temp));
+    w.attribute("nom_voltage", number(library.vdd));
+    for (const char* edge : {"fall", "rise"}) w.attribute(std::string("output_threshold_pct_") + edge, "50");
+    w.attribute("slew_derate_from_library", "1");
+    for (const char* edge : {"fall", "rise"}) w.attribute(std::string("slew_lower_threshold_pct_") + edge, "20");
+    for (const char* edge : {"fall", "rise"}) w.attribute(std::string("slew_upper_threshold_pct_") + edge, "80");
+    w.open("operating_conditions", library.name);
+    w.attribute("process", "1");
+    w.attribute("temperature", number(library.temp));
+    w.attribute("voltage", number(library.vdd));
+    w.close();
+    w.attribute("default_operating_conditions", library.name);
+
+    // table templates
     std::string shape = std::to_string(library.slews.size()) + "x" + std::to_string(library.loads.size());
-    for (const char* kind : {"lu_table_template", "power_lut_template"}) {
-        std::string name = (std::string(kind) == "lu_table_template" ? "delay_" : "energy_") + shape;
-        b.line(std::string("  ") + kind + " (" + name + ") {");
-        b.line(std::string("    variable_1 : ") + (std::string(kind) == "lu_table_template" ? "input_net_transition" : "input_transition_time") + ";");
-        b.line("    variable_2 : total_output_net_capacitance;");
-        b.line("    index_1 (\"" + list(library.slews, ns) + "\");");
-        b.line("    index_2 (\"" + list(library.loads, pF) + "\");");
-        b.line("  }");
+    std::string delay = "delay_" + shape, energy = "energy_" + shape;
+    for (auto [kind, name, variable] : {std::tuple{"lu_table_template", delay, "input_net_transition"},
+                                        std::tuple{"power_lut_template", energy, "input_transition_time"}}) {
+        w.open(kind, name);
+        w.attribute("variable_1", variable);
+        w.attribute("variable_2", "total_output_net_capacitance");
+        w.line("index_1 (\"" + list(library.slews, ns) + "\");");
+        w.line("index_2 (\"" + list(library.loads, pF) + "\");");
+        w.close();
     }
-    std::string text = b.text();
 
     for (const auto& cell : library.cells) {
-        Writer c;
-        c.open("cell", cell.name);
-        c.attribute("area", number(cell.area_um2));
+        w.open("cell", cell.name);
+        w.attribute("area", number(cell.area_um2));
         if (cell.physical) {
-            c.attribute("cell_leakage_power", "0");
-            c.attribute("dont_touch", "true");
-            c.attribute("dont_use", "true");
-            c.attribute(cell.name.find("tap") != std::string::npos ? "is_physical_only" : "is_filler_cell", "true");
-            c.close();
-            // indent under the library
-            std::istringstream lines(c.text());
-            for (std::string line; std::getline(lines, line);) text += "  " + line + "\n";
+            w.attribute("cell_leakage_power", "0");
+            w.attribute("dont_touch", "true");
+            w.attribute("dont_use", "true");
+            w.attribute(cell.name.find("tap") != std::string::npos ? "is_physical_only" : "is_filler_cell", "true");
+            w.close();
             continue;
         }
         double sum = 0;
         for (const auto& state : cell.leakage) sum += state.watts;
-        c.attribute("cell_leakage_power", number(cell.leakage.empty() ? 0 : sum / cell.leakage.size() / pW));
+        w.attribute("cell_leakage_power", number(cell.leakage.empty() ? 0 : sum / cell.leakage.size() / pW));
         for (const auto& state : cell.leakage) {
-            c.open("leakage_power");
-            c.attribute("value", number(state.watts / pW));
-            c.quoted("when", state.when);
-            c.close();
+            w.open("leakage_power");
+            w.attribute("value", number(state.watts / pW));
+            w.quoted("when", state.when);
+            w.close();
         }
-        std::string shape_name = std::to_string(library.slews.size()) + "x" + std::to_string(library.loads.size());
         for (const auto& pin : cell.pins) {
-            c.open("pin", pin.name);
-            c.quoted("direction", pin.direction);
+            w.open("pin", pin.name);
+            w.quoted("direction", pin.direction);
             if (pin.direction == "output") {
-                c.quoted("function", pin.function);
-                c.attribute("min_capacitance", number(library.loads.front() / pF));
-                c.attribute("max_capacitance", number(library.loads.back() / pF));
+                w.quoted("function", pin.function);
+                w.attribute("min_capacitance", number(library.loads.front() / pF));
+                w.attribute("max_capacitance", number(library.loads.back() / pF));
             } else {
                 const auto& cap = pin.capacitance;
-                c.attribute("max_transition", number(library.slews.back() / ns));
-                c.attribute("capacitance", number(0.5 * (cap.rise + cap.fall) / pF));
-                c.attribute("rise_capacitance", number(cap.rise / pF));
-                c.line("rise_capacitance_range (" + number(cap.rise_low / pF) + ", " + number(cap.rise_high / pF) + ");");
-                c.attribute("fall_capacitance", number(cap.fall / pF));
-                c.line("fall_capacitance_range (" + number(cap.fall_low / pF) + ", " + number(cap.fall_high / pF) + ");");
+                w.attribute("max_transition", number(library.slews.back() / ns));
+                w.attribute("capacitance", number(0.5 * (cap.rise + cap.fall) / pF));
+                w.attribute("rise_capacitance", number(cap.rise / pF));
+                w.line("rise_capacitance_range (" + number(cap.rise_low / pF) + ", " + number(cap.rise_high / pF) + ");");
+                w.attribute("fall_capacitance", number(cap.fall / pF));
+                w.line("fall_capacitance_range (" + number(cap.fall_low / pF) + ", " + number(cap.fall_high / pF) + ");");
             }
             for (const auto& timing : pin.timing) {
-                c.open("timing");
-                c.quoted("related_pin", timing.related);
-                if (!timing.sdf_cond.empty()) c.quoted("sdf_cond", timing.sdf_cond);
-                c.attribute("timing_sense", timing.sense);
-                c.attribute("timing_type", "combinational");
-                if (!timing.when.empty()) c.quoted("when", timing.when);
-                std::string delay = "delay_" + shape_name;
-                c.table("cell_rise", delay, timing.cell_rise, ns);
-                c.table("rise_transition", delay, timing.rise_transition, ns);
-                c.table("cell_fall", delay, timing.cell_fall, ns);
-                c.table("fall_transition", delay, timing.fall_transition, ns);
-                c.close();
+                w.open("timing");
+                w.quoted("related_pin", timing.related);
+                if (!timing.sdf_cond.empty()) w.quoted("sdf_cond", timing.sdf_cond);
+                w.attribute("timing_sense", timing.sense);
+                w.attribute("timing_type", "combinational");
+                if (!timing.when.empty()) w.quoted("when", timing.when);
+                w.table("cell_rise", delay, timing.cell_rise, ns);
+                w.table("rise_transition", delay, timing.rise_transition, ns);
+                w.table("cell_fall", delay, timing.cell_fall, ns);
+                w.table("fall_transition", delay, timing.fall_transition, ns);
+                w.close();
             }
             for (const auto& power : pin.power) {
-                c.open("internal_power");
-                c.quoted("related_pin", power.related);
-                if (!power.when.empty()) c.quoted("when", power.when);
-                std::string energy = "energy_" + shape_name;
-                c.table("rise_power", energy, power.rise, pJ);
-                c.table("fall_power", energy, power.fall, pJ);
-                c.close();
+                w.open("internal_power");
+                w.quoted("related_pin", power.related);
+                if (!power.when.empty()) w.quoted("when", power.when);
+                w.table("rise_power", energy, power.rise, pJ);
+                w.table("fall_power", energy, power.fall, pJ);
+                w.close();
             }
-            c.close();
+            w.close();
         }
-        c.close();
-        std::istringstream lines(c.text());
-        for (std::string line; std::getline(lines, line);) text += "  " + line + "\n";
+        w.close();
     }
-    text += "}\n";
-    std::string head;
-    for (const auto& comment : library.comments) head += "/* " + comment + " */\n";
-    return head + text;
+    w.close();
+    return w.text();
 }
 
 // Reader

@@ -8,7 +8,7 @@ namespace {
 
 class Parser {
 public:
-    Parser(const std::string& text, const std::map<std::string, bool>* inputs) : text_(text), inputs_(inputs) {}
+    Parser(const std::string& text, const std::map<std::string, bool>& inputs) : text_(text), inputs_(inputs) {}
 
     bool whole() {
         bool value = either();
@@ -17,7 +17,6 @@ public:
         return value;
     }
 
-    std::vector<std::string> seen;
 
 private:
     void skip() {
@@ -61,15 +60,13 @@ private:
         if (begin == at_) fail(at_ < text_.size() ? "unexpected '" + std::string(1, text_[at_]) + "'" : "ends early");
         std::string name = text_.substr(begin, at_ - begin);
         if (name == "0" || name == "1") return name == "1";
-        seen.push_back(name);
-        if (!inputs_) return false;
-        auto found = inputs_->find(name);
-        if (found == inputs_->end()) fail("no input " + name);
+        auto found = inputs_.find(name);
+        if (found == inputs_.end()) fail("no input " + name);
         return found->second;
     }
 
     const std::string& text_;
-    const std::map<std::string, bool>* inputs_;
+    const std::map<std::string, bool>& inputs_;
     size_t at_ = 0;
 };
 
@@ -80,19 +77,7 @@ Cell adder(const std::string& name) {
 }  // namespace
 
 bool evaluate(const std::string& function, const std::map<std::string, bool>& inputs) {
-    return Parser(function, &inputs).whole();
-}
-
-std::vector<std::string> names(const std::string& function) {
-    Parser parser(function, nullptr);
-    parser.whole();
-    std::vector<std::string> unique;
-    for (const auto& name : parser.seen) {
-        bool known = false;
-        for (const auto& other : unique) known = known || other == name;
-        if (!known) unique.push_back(name);
-    }
-    return unique;
+    return Parser(function, inputs).whole();
 }
 
 bool Cell::output(const std::string& pin, unsigned state) const {

@@ -16,9 +16,6 @@ struct Error : std::runtime_error {
 // (! before &, & before ^, ^ before |). Throws for a name it is not given or a stray character.
 bool evaluate(const std::string& function, const std::map<std::string, bool>& inputs);
 
-// the input names a function reads, in order of appearance
-std::vector<std::string> names(const std::string& function);
-
 struct Cell {
     std::string name;
     std::vector<std::string> inputs, outputs;

@@ -38,19 +38,14 @@ const std::vector<double>& Plot::operator[](const std::string& name) const {
     return data[static_cast<size_t>(found - names.begin())];
 }
 
-bool Plot::has(const std::string& name) const {
-    return std::find(names.begin(), names.end(), lower(name)) != names.end();
-}
-
 Plot parse(const std::string& bytes, const std::string& where) {
     if (bytes.empty()) throw Error(where + ": empty raw file");
 
     // one plot a file: every deck writes its raw file once
-    size_t start = 0;
     if (bytes.compare(0, 6, "Title:") != 0) throw Error(where + ": no 'Title:' line, not an ngspice raw file");
-    size_t marker = bytes.find("Binary:\n", start);
+    size_t marker = bytes.find("Binary:\n");
     if (marker == std::string::npos) throw Error(where + ": no 'Binary:' section");
-    std::istringstream header(bytes.substr(start, marker - start));
+    std::istringstream header(bytes.substr(0, marker));
 
     long variables = -1, points = -1;
     bool real = false, listing = false;

@@ -18,7 +18,6 @@ struct Plot {
     std::vector<std::vector<double>> data;  // one vector a variable
 
     const std::vector<double>& operator[](const std::string& name) const;
-    bool has(const std::string& name) const;
     size_t points() const { return data.empty() ? 0 : data[0].size(); }
 };
 
