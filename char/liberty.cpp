@@ -129,7 +129,9 @@ std::string write(const Library& library) {
         double sum = 0;
         for (const auto& state : cell.leakage) sum += state.watts;
         w.attribute("cell_leakage_power", number(cell.leakage.empty() ? 0 : sum / cell.leakage.size() / pW));
+        // a cell with no inputs has one state, which cell_leakage_power gives
         for (const auto& state : cell.leakage) {
+            if (state.when.empty()) continue;
             w.open("leakage_power");
             w.attribute("value", number(state.watts / pW));
             w.quoted("when", state.when);

@@ -90,6 +90,8 @@ bool Cell::output(const std::string& pin, unsigned state) const {
 
 Cell describe(const std::string& name) {
     if (name == "ov_inv_1") return {name, {"A"}, {"Y"}, {{"Y", "!A"}}, false};
+    if (name == "ov_buf_1") return {name, {"A"}, {"X"}, {{"X", "A"}}, false};
+    if (name == "ov_tie_1") return {name, {}, {"HI", "LO"}, {{"HI", "1"}, {"LO", "0"}}, false};
     if (name == "ov_tap_1" || name == "ov_fill_1" || name == "ov_fill_2") return {name, {}, {}, {}, true};
     for (const char* slice : {"ov_fa_mirror_1", "ov_fa_xor8_1", "ov_fa_xnor8_1", "ov_fa_xor10_1", "ov_fa_wor8_1",
                               "ov_fa_tg18_1"})

@@ -232,12 +232,36 @@ def read_in_yosys(lib, folder, cells):
     assert f"Imported {cells} cell types from liberty file." in result.stdout
 
 
+def test_sample_tie_cell_has_constant_outputs_and_one_leakage(sample):
+    cell = only(sample[1], "cell", "ov_sample_tie")
+    assert Decimal(cell["attributes"]["cell_leakage_power"]) == Decimal("40")
+    assert groups(cell, "leakage_power") == []
+    for name, function in (("HI", "1"), ("LO", "0")):
+        pin = only(cell, "pin", name)
+        assert pin["attributes"]["direction"] == "output"
+        assert pin["attributes"]["function"] == function
+        assert groups(pin, "timing") == [] and groups(pin, "internal_power") == []
+
+
 def test_sample_library_reads_in_opensta(sample, tmp_path):
-    read_in_opensta(sample[0], tmp_path, 1)
+    read_in_opensta(sample[0], tmp_path, 2)
 
 
 def test_sample_library_reads_in_yosys(sample, tmp_path):
-    read_in_yosys(sample[0], tmp_path, 1)
+    read_in_yosys(sample[0], tmp_path, 2)
+
+
+def test_verilog_of_a_tie_cell_assigns_constants(sample, tmp_path):
+    result = run([str(OVCHAR), "verilog", "--lib", str(sample[0]), "--out", str(tmp_path)])
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "ov_sample_tie.v").read_text()
+    assert "module ov_sample_tie (HI, LO);\n" in text
+    assert re.search(r"^\s*assign HI = 1'b1;$", text, re.MULTILINE)
+    assert re.search(r"^\s*assign LO = 1'b0;$", text, re.MULTILINE)
+    assert "specify" not in text and "Path delays" not in text
+    assert "Path delays" in (tmp_path / "ov_sample_1.v").read_text()
+    compiled = run(["iverilog", "-o", str(tmp_path / "check.vvp"), str(tmp_path / "ov_sample_tie.v")])
+    assert compiled.returncode == 0, compiled.stderr
 
 
 @pytest.mark.parametrize("fault", ["not-a-number", "infinite", "short-row", "missing-row"])

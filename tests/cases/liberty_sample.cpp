@@ -76,7 +76,21 @@ liberty::Library sample() {
                      timing("", "", "non_unate", 0.35)};
     output.power = {power("B", 0.002), power("!B", 0.004)};
     cell.pins = {output, input("A", 1.1e-15, 1.3e-15), input("B", 0.9e-15, 0.95e-15)};
-    library.cells = {cell};
+
+    // a tie cell: no inputs, so one leakage state and no timing
+    liberty::Cell tie;
+    tie.name = "ov_sample_tie";
+    tie.area_um2 = 3.78;
+    tie.leakage = {{"", 40e-12}};
+    liberty::Pin high, low;
+    high.name = "HI";
+    low.name = "LO";
+    high.direction = low.direction = "output";
+    high.function = "1";
+    low.function = "0";
+    tie.pins = {high, low};
+
+    library.cells = {cell, tie};
     return library;
 }
 
