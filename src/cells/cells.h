@@ -47,6 +47,11 @@ Band pmos_band();
 // well_inset from that edge
 void tap_column(geom::Cell& cell, int64_t x, int64_t well_inset);
 
+// pin widths beyond the contact's cover, for the router's access
+constexpr int64_t output_bar = 230;
+constexpr int64_t input_pad = 400;
+constexpr int64_t input_pad_height = 300;
+
 // a Metal1 pin: the metal, its pin shape and its label
 void metal1_pin(geom::Cell& cell, const geom::Rect& rect, const std::string& net);
 

@@ -9,14 +9,6 @@ using namespace sg13g2::rule;
 using geom::Point;
 using geom::Rect;
 
-namespace {
-
-// pin widths beyond the contact's cover, for the router's access
-constexpr int64_t output_bar = 230;
-constexpr int64_t input_pad = 400;
-
-}  // namespace
-
 View inv_1() {
     View view;
     view.cell = std::make_unique<geom::Cell>("ov_inv_1");

@@ -119,7 +119,6 @@ int64_t output_pins(geom::Cell& cell, const devices::PlacedMos& nmos, const devi
     jumper(cell, {slice::pin_s_x, s_n.y0 + V1_c + V1_a / 2}, {slice::pin_s_x, via_y(s_p, false)}, "S");
 
     // CO: a bar wide enough for a router's Via1 landing, out to the right edge on the carry track
-    constexpr int64_t output_bar = 230;
     const Rect& co_column = nmos.diffusion_metal[2];
     Rect co_bar{co_column.x0, co_column.y0, co_column.x0 + output_bar, pmos.diffusion_metal[2].y1};
     cell.add(Metal1, co_bar, "CO");

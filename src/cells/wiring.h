@@ -23,6 +23,9 @@ constexpr int64_t out_p_bottom = p_top - slice::drive1_wp;
 
 constexpr int64_t half_cont = sg13g2::rule::Cnt_a / 2;
 
+// gate to gate across a contacted diffusion
+constexpr int64_t contacted_gap = 2 * sg13g2::rule::Cnt_f + sg13g2::rule::Cnt_a;
+
 // a gate contact's pad shifted by this much still covers its gate, and clears a neighbour across
 // an uncontacted diffusion
 constexpr int64_t pad_shift = half_cont + sg13g2::rule::Cnt_d - slice::channel_length / 2;
