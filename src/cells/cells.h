@@ -67,6 +67,7 @@ View tap_1();
 View fill_1();
 View fill_2();
 View inv_1();
+View buf_1();
 View fa_mirror_1();
 View fa_xor8_1();
 View fa_xnor8_1();
