@@ -68,6 +68,7 @@ View fill_1();
 View fill_2();
 View inv_1();
 View buf_1();
+View tie_1();
 View fa_mirror_1();
 View fa_xor8_1();
 View fa_xnor8_1();
