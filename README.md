@@ -30,7 +30,8 @@ The limits in `signoff/ovadder.limits.toml` and `signoff/arrays.limits.toml` are
 | `ov_tap_1` | row cell | 2 | substrate tie to VSS, well tie to VDD | drawn |
 | `ov_fill_1`, `ov_fill_2` | row cell | 1, 2 | rails, NWell and pSD, no devices | drawn |
 | `ov_inv_1` | row cell | 3 | inverter, Wn 0.74 um, Wp 1.12 um | drawn |
-| `ov_buf_1`, `ov_tie_1` | row cell | | buffer, tie-high and tie-low | to come |
+| `ov_buf_1` | row cell | 4 | buffer, first stage Wn 0.55 um, Wp 0.84 um, output as `ov_inv_1` | drawn, `doc/row_cells.md` |
+| `ov_tie_1` | row cell | 4 | tie-high HI and tie-low LO, each through a device gated by a diode-connected node | drawn, `doc/row_cells.md` |
 | `ov_fa_mirror_1` | adder slice | 21 | 28-transistor mirror adder | drawn, `doc/mirror_slice.md` |
 | `ov_fa_xor8_1` | adder slice | 21 | proposed 8T XOR adder, mux completed to transmission gates (20 devices) | drawn, `doc/xor8_slice.md` |
 | `ov_fa_xnor8_1` | adder slice | 21 | proposed 8T XNOR adder with a weak pull-up on the first XNOR (17 devices) | drawn, `doc/xnor8_slice.md` |
@@ -51,6 +52,6 @@ Row cells are CLASS CORE on the site `ovSite` (0.48 um by 3.78 um) and carry no 
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty (tt and ss) and Verilog views, refreshed by `make views` |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | pytest tests, with our own inputs in `tests/cases/` |
-| `doc/` | architecture notes, design review, one note for each adder slice, the library's Liberty |
+| `doc/` | architecture notes, design review, one note for each adder slice, the buffer and tie cells, the library's Liberty |
 
 Everything that `make` writes goes to `build/`, and `make views` copies the LEF, Liberty and Verilog views and the generated decks into the committed folders, where signoff's `[[rebuilt]]` entries compare them with the fresh build. GDS files and extracted netlists are never committed.
