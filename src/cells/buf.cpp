@@ -51,8 +51,8 @@ View buf_1() {
     Rect out_bar{nx.x0, nx.y0, nx.x0 + output_bar, px.y1};
     metal1_pin(cell, out_bar, "X");
 
-    // Internal net: a loop from the first stage's drains round the A pad to a contact on gate X.
-    // The contact sits left of the gate, M1.b from the output bar.
+    // The internal net loops from the first stage's drains round the A pad to a contact on gate X.
+    // That contact sits left of the gate to keep M1.b from the output bar.
     const Rect& nd = n1.diffusion_metal[0];
     const Rect& pd = p1.diffusion_metal[0];
     int64_t low = vss.y1 + M1_b;
@@ -67,8 +67,8 @@ View buf_1() {
     cell.add(Metal1, Rect{pd.x0, high, an_contact.x1, high + M1_a}, "an");
     cell.add(Metal1, Rect{an_contact.x0, low, an_contact.x1, high + M1_a}, "an");
 
-    // input: its pad inside the loop, the poly pad on gate A shifted left so that it keeps
-    // Gat.b from the pad on gate X
+    // Input pad inside the loop. Its poly pad is shifted left on gate A to keep Gat.b from the
+    // poly pad on gate X.
     const Rect& gate_a = n1.gates[0];
     Point centre{centre_x(gate_a) - pad_shift, pad_y};
     Rect contact = devices::poly_contact(cell, centre, Rect{}, "A");

@@ -37,7 +37,7 @@ View tie_1() {
     auto mp0 = strip(cell, mp1.gates[0].x1 + Cnt_f - Cnt_c, pb.top - diode_w, diode_w, {"VDD", "nhi"},
                      {column, column}, {"nhi"});
 
-    // one poly line a gate net
+    // one poly line per gate net
     const Rect& nlo_gate = mn0.gates[0];
     const Rect& nhi_gate = mn1.gates[0];
     join(cell, nlo_gate, mp1.gates[0], "nlo");
@@ -55,7 +55,7 @@ View tie_1() {
     metal1_pin(cell, Rect{hi.x0, hi.y0, hi.x0 + output_bar, hi.y1}, "HI");
     metal1_pin(cell, Rect{lo.x0, lo.y0, lo.x0 + output_bar, lo.y1}, "LO");
 
-    // diodes: each drain to a contact on its own poly line, between the rows
+    // diode drains to their own poly lines
     Rect nlo = gate_contact(cell, nlo_gate, 0, slice::carry_y, "nlo");
     Rect nhi = gate_contact(cell, nhi_gate, 0, slice::carry_y, "nhi");
     const Rect& nlo_drain = mn0.diffusion_metal[0];
