@@ -22,8 +22,8 @@ TRUTH_CORE_ov_fa_xnor8_1 := --core-s sc --core-co cc
 TRUTH_DECKS := $(TRUTH_CELLS:%=build/benches/truth_%.sp)
 
 # Liberty and Verilog: every drawn cell, at the corners of the limits file
-LIB_CELLS := ov_inv_1 ov_fa_mirror_1 ov_fa_xor8_1 ov_fa_xnor8_1 ov_tap_1 ov_fill_1 ov_fill_2
-LOGIC_CELLS := ov_inv_1 ov_fa_mirror_1 ov_fa_xor8_1 ov_fa_xnor8_1
+LIB_CELLS := ov_inv_1 ov_buf_1 ov_tie_1 ov_fa_mirror_1 ov_fa_xor8_1 ov_fa_xnor8_1 ov_tap_1 ov_fill_1 ov_fill_2
+LOGIC_CELLS := ov_inv_1 ov_buf_1 ov_tie_1 ov_fa_mirror_1 ov_fa_xor8_1 ov_fa_xnor8_1
 CORNERS := tt ss
 LIBS := $(CORNERS:%=build/lib/ovadder_%.lib)
 EXTRACTED := build/extracted/stamp

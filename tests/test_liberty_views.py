@@ -8,6 +8,7 @@ REPO = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss")
 SLICES = ("ov_fa_mirror_1", "ov_fa_xor8_1", "ov_fa_xnor8_1")
 PHYSICAL = ("ov_tap_1", "ov_fill_1", "ov_fill_2")
+GATES = ("ov_inv_1", "ov_buf_1")
 TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("[^"]*")|([{}();:,])|([^\s{}();:,"]+))', re.S)
 
 
@@ -142,7 +143,7 @@ def test_slice_has_every_side_state(library, name):
             assert not any(related in re.findall(r"\w+", when) for when in whens)
 
 
-@pytest.mark.parametrize("name", SLICES + ("ov_inv_1",))
+@pytest.mark.parametrize("name", SLICES + GATES)
 def test_default_arc_holds_the_slowest_side_state(library, name):
     """Stands in for signoff's default-arc items that are pending as a tool fault: the default arc must be
     the slowest conditional arc at every table point, with that arc's own transition."""
@@ -168,6 +169,14 @@ def test_default_arc_holds_the_slowest_side_state(library, name):
                         assert held_slew[row][column] == slews[slowest][row][column], (name, related, edge, row, column)
 
 
+def test_tie_cell_has_constant_outputs_and_no_arcs(library):
+    found = cell(library, "ov_tie_1")
+    functions = {pin.args[0]: pin.attributes["function"] for pin in found.all("pin")}
+    assert functions == {"HI": "1", "LO": "0"}
+    assert all(pin.attributes["direction"] == "output" and not pin.all("timing") for pin in found.all("pin"))
+    assert float(found.attributes["cell_leakage_power"]) > 0
+
+
 @pytest.mark.parametrize("name", PHYSICAL)
 def test_physical_cells_have_no_pins(library, name):
     found = cell(library, name)
@@ -175,7 +184,7 @@ def test_physical_cells_have_no_pins(library, name):
     assert float(found.attributes["area"]) > 0
 
 
-@pytest.mark.parametrize("name", SLICES + ("ov_inv_1",))
+@pytest.mark.parametrize("name", SLICES + GATES + ("ov_tie_1",))
 def test_verilog_follows_the_liberty(name):
     found = cell(parse((REPO / "lib" / "ovadder_tt.lib").read_text()), name)
     text = (REPO / "verilog" / f"{name}.v").read_text()
@@ -186,4 +195,5 @@ def test_verilog_follows_the_liberty(name):
         assert re.search(rf"^\s*{direction} {port};", text, re.M), f"{port} is not an {direction}"
         if direction == "output":
             function = pin.attributes["function"].replace("!", "~")
+            function = {"1": "1'b1", "0": "1'b0"}.get(function, function)
             assert f"assign {port} = {function};" in text
