@@ -1,0 +1,75 @@
+# Usage: openroad -no_init -exit block/report.tcl with BLOCK_ODB set to the routed database
+
+read_db $::env(BLOCK_ODB)
+set block [ord::get_db_block]
+set dbu [$block getDbUnitsPerMicron]
+
+proc um {value} {
+    return [format %.2f [expr {double($value) / $::dbu}]]
+}
+
+# size and utilisation
+set die [$block getDieArea]
+set core [$block getCoreArea]
+puts "die [um [$die dx]] x [um [$die dy]] um"
+puts "core [um [$core dx]] x [um [$core dy]] um, [llength [$block getRows]] rows"
+
+set counts [dict create]
+set areas [dict create]
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    set name [$master getName]
+    dict incr counts $name
+    dict set areas $name [expr {double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}]
+}
+
+set core_area [expr {double([$core dx]) * [$core dy] / $dbu / $dbu}]
+set logic_area 0.0
+set placed_area 0.0
+foreach name [lsort [dict keys $counts]] {
+    set count [dict get $counts $name]
+    set area [expr {$count * [dict get $areas $name]}]
+    puts [format "master %-10s %4d  %8.2f um2" $name $count $area]
+    set placed_area [expr {$placed_area + $area}]
+    if {![string match ov_fill_* $name]} {
+        set logic_area [expr {$logic_area + $area}]
+    }
+}
+puts [format "core area %.2f um2, cells without fill %.2f um2 (%.1f%%), with fill %.1f%%" \
+    $core_area $logic_area [expr {100.0 * $logic_area / $core_area}] [expr {100.0 * $placed_area / $core_area}]]
+
+# taps in each row: centre to centre, and from each row end to the nearest tap centre
+set taps [dict create]
+foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getName] ne "ov_tap_1"} {
+        continue
+    }
+    set box [$inst getBBox]
+    set centre [expr {([$box xMin] + [$box xMax]) / 2}]
+    dict lappend taps [$box yMin] $centre
+}
+
+set worst_gap 0
+set worst_end 0
+foreach row [$block getRows] {
+    set box [$row getBBox]
+    set y [$box yMin]
+    set centres {}
+    if {[dict exists $taps $y]} {
+        set centres [lsort -integer [dict get $taps $y]]
+    }
+    if {[llength $centres] == 0} {
+        puts "row [$row getName] y [um $y]: no tap"
+        continue
+    }
+    set gap 0
+    for {set index 1} {$index < [llength $centres]} {incr index} {
+        set gap [expr {max($gap, [lindex $centres $index] - [lindex $centres [expr {$index - 1}]])}]
+    }
+    set ends [expr {max([lindex $centres 0] - [$box xMin], [$box xMax] - [lindex $centres end])}]
+    set worst_gap [expr {max($worst_gap, $gap)}]
+    set worst_end [expr {max($worst_end, $ends)}]
+    puts "row [$row getName] y [um $y] [$row getOrient]: [llength $centres] taps at\
+        [lmap centre $centres {um $centre}], largest gap [um $gap], row end to tap [um $ends]"
+}
+puts "largest gap between taps of one row [um $worst_gap] um, largest distance from a row end [um $worst_end] um"
