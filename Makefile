@@ -34,9 +34,9 @@ space := $(subst ,, )
 PUBLISHED := fa_xor8 fa_xnor8
 PUBLISHED_DECKS := $(PUBLISHED:%=build/benches/published/truth_%.sp)
 
-.PHONY: all ovgen ovchar cells benches extract lib steps verilog signoff test views clean
+.PHONY: all ovgen ovchar cells benches extract lib steps verilog block signoff test views clean
 
-all: cells benches lib verilog signoff
+all: cells benches lib verilog block signoff
 
 ovgen: $(OVGEN)
 
@@ -103,7 +103,28 @@ verilog: build/lib/ovadder_tt.lib $(OVCHAR)
 	@mkdir -p build/verilog
 	$(OVCHAR) verilog --lib build/lib/ovadder_tt.lib --out build/verilog
 
-signoff: cells benches lib verilog
+# routed block: every row cell through the kit's ORFS platform, in build/block/orfs
+BLOCK_CELLS := ov_tap_1 ov_fill_1 ov_fill_2 ov_inv_1 ov_buf_1 ov_tie_1
+BLOCK_VIEWS := build/lef/ovSite.lef $(BLOCK_CELLS:%=build/lef/%.lef) $(BLOCK_CELLS:%=build/gds/%.gds)
+BLOCK_WORK := build/block/orfs
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/block/base
+
+build/block/ov_front.v: block/ov_front.v build/lib/ovadder_tt.lib
+	@mkdir -p $(dir $@)
+	TMPDIR=/tmp yosys -q -p "read_liberty -lib build/lib/ovadder_tt.lib; read_verilog $<; \
+	    hierarchy -check -top ov_front; flatten; write_verilog -noattr $@"
+
+# the flow runs whole each time, so no result of an earlier netlist or view is reused
+build/block/6_final.gds: build/block/ov_front.v $(BLOCK_VIEWS) $(LIBS) block/config.mk block/constraint.sdc block/tapcell.tcl
+	rm -rf $(BLOCK_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
+	    NUM_CORES=$$(nproc) finish
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
+
+block: cells lib
+	$(MAKE) build/block/6_final.gds
+
+signoff: cells benches lib verilog block
 	signoff run signoff/ovadder.toml
 
 test: $(OVGEN) $(OVCHAR) $(EXTRACTED)
