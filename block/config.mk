@@ -26,6 +26,7 @@ override export ABC_DRIVER_CELL = ov_buf_1
 # row cells
 export FILL_CELLS = ov_fill_1 ov_fill_2
 export TAPCELL_TCL = $(OVADDER)/block/tapcell.tcl
+export POST_PDN_TCL = $(OVADDER)/block/dont_touch.tcl
 
 # floorplan, 160 sites by 20 rows
 export DIE_AREA = 0 0 114.24 113.4

@@ -5,6 +5,3 @@ set_output_delay 1.0 -clock vclk [all_outputs]
 set_driving_cell -lib_cell ov_buf_1 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# set_dont_touch is OpenROAD's own command. Timing-driven global placement
-# starts with remove_buffers, which would take out the buffer chains.
-set_dont_touch [get_cells *.buffer.cell]
