@@ -58,8 +58,13 @@ $(OVCHAR): $(CHAR_OBJECTS)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -pthread $(CHAR_OBJECTS) -o $@
 
-cells: $(OVGEN)
+# GDS and LEF are rewritten only by a new ovgen, so what reads them is not rebuilt for nothing
+CELLS := build/gds/stamp
+cells: $(CELLS)
+
+$(CELLS): $(OVGEN)
 	$(OVGEN) --out build all
+	touch $@
 
 build/benches/truth_%.sp: benches/truth.sp.in $(OVCHAR) Makefile
 	@mkdir -p $(dir $@)
@@ -71,9 +76,8 @@ build/benches/published/truth_%.sp: benches/published/%.cir benches/truth.sp.in 
 
 benches: $(TRUTH_DECKS) $(PUBLISHED_DECKS)
 
-# the netlists that signoff simulates, with their own out folder so a sign-off run keeps its reports;
-# a new ovgen means new layouts, which `cells` writes before this runs
-$(EXTRACTED): $(OVGEN) $(LOGIC_CELLS:%=cdl/%.cdl) | cells
+# the netlists that signoff simulates, with their own out folder so a sign-off run keeps its reports
+$(EXTRACTED): $(CELLS) $(LOGIC_CELLS:%=cdl/%.cdl)
 	@mkdir -p $(dir $@)
 	signoff extract --out build/signoff/extract signoff/ovadder.toml $(LOGIC_CELLS)
 	touch $@
@@ -104,8 +108,6 @@ verilog: build/lib/ovadder_tt.lib $(OVCHAR)
 	$(OVCHAR) verilog --lib build/lib/ovadder_tt.lib --out build/verilog
 
 # routed block: every row cell through the kit's ORFS platform, in build/block/orfs
-BLOCK_CELLS := ov_tap_1 ov_fill_1 ov_fill_2 ov_inv_1 ov_buf_1 ov_tie_1
-BLOCK_VIEWS := build/lef/ovSite.lef $(BLOCK_CELLS:%=build/lef/%.lef) $(BLOCK_CELLS:%=build/gds/%.gds)
 BLOCK_WORK := build/block/orfs
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/block/base
 
@@ -115,19 +117,19 @@ build/block/ov_front.v: block/ov_front.v build/lib/ovadder_tt.lib
 	    hierarchy -check -top ov_front; flatten; write_verilog -noattr $@"
 
 # the flow runs whole each time, so no result of an earlier netlist or view is reused
-build/block/6_final.gds: build/block/ov_front.v $(BLOCK_VIEWS) $(LIBS) block/config.mk block/constraint.sdc block/tapcell.tcl
+build/block/6_final.gds: build/block/ov_front.v $(CELLS) $(LIBS) block/config.mk block/constraint.sdc block/tapcell.tcl \
+    block/dont_touch.tcl
 	rm -rf $(BLOCK_WORK)
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
 	    NUM_CORES=$$(nproc) finish
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
 
-block: cells lib
-	$(MAKE) build/block/6_final.gds
+block: build/block/6_final.gds
 
 signoff: cells benches lib verilog block
 	signoff run signoff/ovadder.toml
 
-test: $(OVGEN) $(OVCHAR) $(EXTRACTED)
+test: $(OVGEN) $(OVCHAR) $(EXTRACTED) build/block/6_final.gds
 	$(PYTHON) -m pytest -q tests
 
 views: cells benches lib verilog

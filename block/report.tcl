@@ -38,38 +38,13 @@ foreach name [lsort [dict keys $counts]] {
 puts [format "core area %.2f um2, cells without fill %.2f um2 (%.1f%%), with fill %.1f%%" \
     $core_area $logic_area [expr {100.0 * $logic_area / $core_area}] [expr {100.0 * $placed_area / $core_area}]]
 
-# taps in each row: centre to centre, and from each row end to the nearest tap centre
-set taps [dict create]
-foreach inst [$block getInsts] {
-    if {[[$inst getMaster] getName] ne "ov_tap_1"} {
-        continue
+# taps in each row
+source [file join [file dirname [info script]] taps.tcl]
+foreach row [tap_spacing $block ov_tap_1] {
+    lassign $row name y count gap ends
+    if {$count == 0} {
+        puts "row $name y [um $y]: no tap"
+    } else {
+        puts "row $name y [um $y]: $count taps, largest gap [um $gap], row end to tap [um $ends]"
     }
-    set box [$inst getBBox]
-    set centre [expr {([$box xMin] + [$box xMax]) / 2}]
-    dict lappend taps [$box yMin] $centre
 }
-
-set worst_gap 0
-set worst_end 0
-foreach row [$block getRows] {
-    set box [$row getBBox]
-    set y [$box yMin]
-    set centres {}
-    if {[dict exists $taps $y]} {
-        set centres [lsort -integer [dict get $taps $y]]
-    }
-    if {[llength $centres] == 0} {
-        puts "row [$row getName] y [um $y]: no tap"
-        continue
-    }
-    set gap 0
-    for {set index 1} {$index < [llength $centres]} {incr index} {
-        set gap [expr {max($gap, [lindex $centres $index] - [lindex $centres [expr {$index - 1}]])}]
-    }
-    set ends [expr {max([lindex $centres 0] - [$box xMin], [$box xMax] - [lindex $centres end])}]
-    set worst_gap [expr {max($worst_gap, $gap)}]
-    set worst_end [expr {max($worst_end, $ends)}]
-    puts "row [$row getName] y [um $y] [$row getOrient]: [llength $centres] taps at\
-        [lmap centre $centres {um $centre}], largest gap [um $gap], row end to tap [um $ends]"
-}
-puts "largest gap between taps of one row [um $worst_gap] um, largest distance from a row end [um $worst_end] um"
