@@ -197,7 +197,11 @@ kind of review and are added here.
      - The routed block places one 8-bit array of each topology as a fixed
        macro, connects its supplies, routes all its A, B, S and carry pins,
        and includes it in the block's DRC and LVS.
-     - The routed block issue. Pending row ``plan:review:S3``.
+     - The routed block ``ov_front`` in ``block/`` (``doc/block.md``) holds
+       every row cell and passes signoff's ``routed`` check, and
+       ``tests/test_block.py`` holds its taps to 40 um in every row. It holds
+       no adder array yet, because the arrays come in their own issue.
+       Pending row ``plan:review:S3``.
    * - S4
      - Delays start at the slice's input pin, after the side-state loading of
        the driver has already shifted the edge. If the pin crosses 50% at

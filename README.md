@@ -9,17 +9,19 @@ The layout is drawn by our own C++17 generator, `ovgen`, from the numbers in `te
 On a fresh machine of the project's kind, as root, from the repository's root:
 
 ```
-.ci/setup && make         # builds every cell, its Liberty and Verilog into build/, and runs sign-off
-.ci/setup && make test    # builds ovgen and ovchar, extracts the cells and runs the tests
+.ci/setup && make         # builds every cell, its Liberty and Verilog and the routed block into build/, and runs sign-off
+.ci/setup && make test    # builds ovgen and ovchar, extracts the cells, builds the routed block and runs the tests
 ```
 
-`.ci/setup` installs the compiler, the Boost headers and Python's venv from Debian, and pytest, gdstk, numpy and klayout from PyPI into `.venv` (`requirements.txt`). CI runs `.ci/run`, which does both and prints each step's time. `make test` first extracts the drawn cells with `signoff extract`, because some tests simulate those netlists.
+`.ci/setup` installs the compiler, the Boost headers and Python's venv from Debian, and pytest, gdstk, numpy and klayout from PyPI into `.venv` (`requirements.txt`). CI runs `.ci/run`, which does both and prints each step's time. `make test` first extracts the drawn cells with `signoff extract`, because some tests simulate those netlists, and builds the routed block, whose taps a test measures. The block needs the Liberty, so on a fresh machine `make test` also runs `make lib`.
 
 `make lib` characterises every drawn cell with `ovchar` at the tt and ss corners of the limits file, and prints the CPU and wall time of each corner. It runs one ngspice a core and takes 13 to 14 CPU-minutes. `doc/liberty.md` describes the library.
 
+`make block` places and routes `ov_front`, a small block of every row cell in `block/`, with OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform, and leaves `build/block/6_final.odb` and `6_final.gds`. It takes about 1.5 CPU-minutes. `block/README.md` lists the flow settings that a design needs to use ovadder's row cells, and `doc/block.md` reports the block.
+
 ## Sign-off
 
-The project needs the `signoff` command on PATH, together with the tools that it drives (KLayout, Magic, Netgen and ngspice) and the ihp-sg13g2 kit under `$PDK_ROOT`. `make` ends with `signoff run signoff/ovadder.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and that list also holds every cell, bench and fault of the plan not built yet. No release is made while it holds a row.
+The project needs the `signoff` command on PATH, together with the tools that it drives (KLayout, Magic, Netgen and ngspice) and the ihp-sg13g2 kit under `$PDK_ROOT`. The routed block needs OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`. `make` ends with `signoff run signoff/ovadder.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and that list also holds every cell, bench and fault of the plan not built yet. No release is made while it holds a row.
 
 The limits in `signoff/ovadder.limits.toml` and `signoff/arrays.limits.toml` are the specification and are locked.
 
@@ -50,8 +52,9 @@ Row cells are CLASS CORE on the site `ovSite` (0.48 um by 3.78 um) and carry no 
 | `benches/published/` | the published 8T cores as schematic-only subcircuits and their truth benches, `doc/published_8t.md` |
 | `cdl/` | schematics, written by hand |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty (tt and ss) and Verilog views, refreshed by `make views` |
+| `block/` | the routed block: flow configuration, netlist source, constraints, tap and report scripts |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | pytest tests, with our own inputs in `tests/cases/` |
-| `doc/` | architecture notes, design review, one note for each adder slice, the buffer and tie cells, the library's Liberty |
+| `doc/` | architecture notes, design review, one note for each adder slice, the buffer and tie cells, the library's Liberty, the routed block |
 
 Everything that `make` writes goes to `build/`, and `make views` copies the LEF, Liberty and Verilog views and the generated decks into the committed folders, where signoff's `[[rebuilt]]` entries compare them with the fresh build. GDS files and extracted netlists are never committed.

@@ -29,7 +29,7 @@ An adder slice has one conditional arc for each input and each state of the othe
 
 Leakage is given for each of the eight input states, from one DC operating point of all eight copies, as the power that all sources deliver (inputs included). `cell_leakage_power` is their mean. The xnor8 slice's always-on pull-up shows here as microwatts in the states where it fights the core.
 
-Taps and fill are physical-only cells with their area, `dont_use` and no pins.
+Taps and fill are physical-only cells with their area, `dont_use` and no pins. `ov_tie_1` has the outputs HI and LO with the functions 1 and 0 and no arcs, and its one input state gives `cell_leakage_power` alone. Its Verilog assigns `1'b1` and `1'b0`.
 
 ## Runs
 
@@ -99,3 +99,28 @@ Both inverters are three sites (5.44 um2) with the kit's drive-1 output devices 
 | ss | | input capacitance | 2.91 fF | 2.70 fF |
 
 Our inverter is 5% to 12% faster in delay and up to 18% faster in slew, and its input is 8% heavier. We have not traced the difference. The kit's tables come from its own characterisation, whose netlist and driver waveform its Liberty does not state, while signoff's arcs check holds ours within 5% or 2 ps of fresh ngspice runs on our extracted netlist.
+
+## `ov_buf_1` beside `sg13g2_buf_1`
+
+Both buffers are four sites (7.26 um2) with a first stage of Wn 0.55 um and Wp 0.84 um and the kit's drive-1 output stage. The kit's figures are from the same two Liberty files as above. Ours are from `lib/` as `make lib` wrote it at commit 4b90bbf. Delays and slews are in ps.
+
+| Corner | Point (slew, load) | Figure | `ov_buf_1` | `sg13g2_buf_1` |
+|---|---|---|---|---|
+| tt | 18.6 ps, 1 fF | rise delay, rise slew | 45.8, 15.0 | 49.7, 14.8 |
+| tt | 18.6 ps, 1 fF | fall delay, fall slew | 49.6, 14.6 | 52.7, 14.3 |
+| tt | 329.4 ps, 64.8 fF | rise delay, rise slew | 314.4, 269.2 | 317.8, 271.8 |
+| tt | 329.4 ps, 64.8 fF | fall delay, fall slew | 282.0, 203.1 | 287.2, 205.6 |
+| tt | 2507 ps, 300 fF | rise delay, rise slew | 1179, 1213 | 1179, 1225 |
+| tt | 2507 ps, 300 fF | fall delay, fall slew | 974, 906 | 985, 919 |
+| tt | | leakage, mean of states | 101 pW | 110 pW |
+| tt | | input capacitance | 2.71 fF | 2.26 fF |
+| ss | 18.6 ps, 1 fF | rise delay, rise slew | 70.6, 23.9 | 74.4, 23.3 |
+| ss | 18.6 ps, 1 fF | fall delay, fall slew | 75.2, 23.5 | 78.2, 22.8 |
+| ss | 329.4 ps, 64.8 fF | rise delay, rise slew | 466.4, 415.7 | 475.8, 418.5 |
+| ss | 329.4 ps, 64.8 fF | fall delay, fall slew | 429.5, 334.5 | 439.0, 337.5 |
+| ss | 2507 ps, 300 fF | rise delay, rise slew | 1790, 1872 | 1784, 1885 |
+| ss | 2507 ps, 300 fF | fall delay, fall slew | 1551, 1498 | 1552, 1511 |
+| ss | | leakage, mean of states | 526 pW | 532 pW |
+| ss | | input capacitance | 2.63 fF | 2.12 fF |
+
+The buffers agree within 8% in delay and 5% in slew at every point, and ours is quicker with a light load by 3 ps to 4 ps. Its input is 20% to 24% heavier (0.45 fF to 0.51 fF). The extracted netlist has 0.26 fF between A and `an`, whose Metal1 loop runs round the A pad (`doc/row_cells.md`), and `an` swings against A, so that coupling counts about twice in the input's charge. That would account for most of the difference, but no run has separated it.
