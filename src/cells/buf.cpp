@@ -42,8 +42,7 @@ View buf_1() {
     // sources to the rails
     const Rect& vss = n1.diffusion_metal[1];
     const Rect& vdd = p1.diffusion_metal[1];
-    cell.add(Metal1, Rect{vss.x0, slice::vss_rail_y, vss.x1, vss.y1}, "VSS");
-    cell.add(Metal1, Rect{vdd.x0, vdd.y0, vdd.x1, slice::vdd_rail_y}, "VDD");
+    sources_to_rails(cell, vss, vdd);
 
     // output bar over both drains
     const Rect& nx = n2.diffusion_metal[1];

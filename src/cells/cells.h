@@ -52,6 +52,9 @@ constexpr int64_t output_bar = 230;
 constexpr int64_t input_pad = 400;
 constexpr int64_t input_pad_height = 300;
 
+// Metal1 from an NMOS source column down to VSS and from a PMOS source column up to VDD
+void sources_to_rails(geom::Cell& cell, const geom::Rect& vss, const geom::Rect& vdd);
+
 // a Metal1 pin: the metal, its pin shape and its label
 void metal1_pin(geom::Cell& cell, const geom::Rect& rect, const std::string& net);
 

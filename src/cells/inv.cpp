@@ -33,8 +33,7 @@ View inv_1() {
     // sources to the rails
     const Rect& vss = nmos.diffusion_metal[0];
     const Rect& vdd = pmos.diffusion_metal[0];
-    cell.add(Metal1, Rect{vss.x0, slice::vss_rail_y, vss.x1, vss.y1}, "VSS");
-    cell.add(Metal1, Rect{vdd.x0, vdd.y0, vdd.x1, slice::vdd_rail_y}, "VDD");
+    sources_to_rails(cell, vss, vdd);
 
     // output: both drains joined on one bar
     const Rect& nd = nmos.diffusion_metal[1];

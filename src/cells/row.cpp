@@ -25,6 +25,11 @@ void metal1_pin(geom::Cell& cell, const Rect& rect, const std::string& net) {
     cell.add_label(Metal1Text, net, {(rect.x0 + rect.x1) / 2, (rect.y0 + rect.y1) / 2});
 }
 
+void sources_to_rails(geom::Cell& cell, const Rect& vss, const Rect& vdd) {
+    cell.add(Metal1, Rect{vss.x0, slice::vss_rail_y, vss.x1, vss.y1}, "VSS");
+    cell.add(Metal1, Rect{vdd.x0, vdd.y0, vdd.x1, slice::vdd_rail_y}, "VDD");
+}
+
 void row_frame(View& view, int sites, bool psd_band) {
     geom::Cell& cell = *view.cell;
     int64_t width = sites * slice::site_width;

@@ -46,8 +46,7 @@ View tie_1() {
     // sources to the rails
     const Rect& vss = mn0.diffusion_metal[1];
     const Rect& vdd = mp0.diffusion_metal[0];
-    cell.add(Metal1, Rect{vss.x0, slice::vss_rail_y, vss.x1, vss.y1}, "VSS");
-    cell.add(Metal1, Rect{vdd.x0, vdd.y0, vdd.x1, slice::vdd_rail_y}, "VDD");
+    sources_to_rails(cell, vss, vdd);
 
     // outputs
     const Rect& hi = mp1.diffusion_metal[0];
