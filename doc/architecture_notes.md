@@ -49,22 +49,24 @@ A table row of a slice is one transient of seven copies, and a slice needs 84 of
 
 Each difference is the worst over the four runs (tt and ss, 18.6 ps and 2507 ps), in ps and in percent each on its own,, from `make steps` at commit 3601415, four studies at once on 8 cores. The small loads' slews of about 25 ps set the limit: a fixed step needs 5 ps to keep them well inside 2 ps, and costs three to four times as much as the chosen setting. With tighter local tolerances the solver takes fine steps on the edges by itself and long ones over the settled 10 ns holds, so the chosen setting keeps every delay within 0.71 ps and every slew within 0.46 ps at under 3 s a run. The plan's review had found 3.4 s to 6.8 s a run on the schematic with a 10 ps step.
 
-The three drawn slices and `ov_inv_1` need 263 runs a corner (252 for the slices, 7 for the inverter and a DC run for each cell's leakage). `make lib` took 399 s and 391 s of CPU for tt and ss (51 s and 54 s on 8 cores) at commit 3601415, 13.2 CPU-minutes of the 40 that the plan gives Liberty, and 14.2 CPU-minutes in the CI run of the Budgets table below. All six slices at seven slews would take about 26 CPU-minutes, so every slice keeps the kit's seven slew points.
+The three drawn slices and `ov_inv_1` need 263 runs a corner (252 for the slices, 7 for the inverter and a DC run for each cell's leakage). `make lib` took 399 s and 391 s of CPU for tt and ss (51 s and 54 s on 8 cores) at commit 3601415, 13.2 CPU-minutes of the 40 that the plan gives Liberty, and 14.2 CPU-minutes in the CI run of fc32b42. `ov_buf_1` and `ov_tie_1` add 9 runs a corner, 272 in all. On the machine of the Budgets table below the same runs cost twice as much, 1694 s of CPU for both corners or 3.1 s a run. At that cost all six slices would take about 55 CPU-minutes, over the 40 of the budget, so the Liberty runs must get cheaper before the remaining three slices land (pending row `plan:budget:liberty`).
 
 ## Budgets
 
-CI must end within 60 minutes on a machine that may have 2 cores, where most steps run about four times as long. CI is therefore held to 15 minutes on 8 cores, the limit that the second review of the plan derived (case S5 of `doc/design_review.rst`), in place of the plan's 25 minutes.
+CI must end within 60 minutes on a machine that may have only 2 cores, and machines of one kind differ in speed by up to 2.4 times. The plan therefore budgets CI in CPU-minutes, 100 in all, and `.ci/run` prints each step's wall time and CPU time (user and system time of every process the step ran) and the total against that budget.
 
-| Step | Plan on 8 cores | Measured on 8 cores | Measured on 2 cores |
-|---|---|---|---|
-| Set-up (apt, venv) | 1 min | 9 s | 9 s |
-| Build of all cells and bench decks | 0.5 min | 9 s | 24 s |
-| signoff extract of the logic cells | 1 min | 1 s | 1 s |
-| Liberty, two corners | 4 min | 109 s (851 s CPU) | 426 s (849 s CPU) |
-| Comparison and array benches | 2 min | not built yet | not built yet |
-| Routed block | 3 min | not built yet | not built yet |
-| signoff run, both configurations with faults | 3 min | 33 s | 105 s |
-| Tests | 0.5 min | 37 s | 101 s |
-| Total | 15 min | 198 s | 666 s |
+| Step | Plan, CPU-minutes | 8 cores, wall | 8 cores, CPU | 2 cores, wall | 2 cores, CPU |
+|---|---|---|---|---|---|
+| Set-up (apt, venv) | 2, with the build | 18 s | 18 s | 19 s | 18 s |
+| Build of all cells and bench decks | | 18 s | 88 s | 43 s | 84 s |
+| signoff extract of the logic cells | 2 | 3 s | 6 s | 3 s | 5 s |
+| Liberty, two corners | 40 | 218 s | 1694 s | 851 s | 1698 s |
+| Routed block | 6 | 67 s | 86 s | 74 s | 84 s |
+| Tests | 5 | 89 s | 418 s | 209 s | 392 s |
+| signoff run with its fault | 35 | 90 s | 572 s | 259 s | 501 s |
+| Comparison and array benches | 10 | not built yet | | not built yet | |
+| Total | 100 | 503 s | 2882 s (48.0 min) | 1458 s | 2782 s (46.4 min) |
 
-The 8-core column comes from `.ci/run` on a clean clone of main at commit fc32b42 and the 2-core column from one at commit 4bd3b3b, which built the same cells and Liberty, both run on 2026-12-19 with an empty HOME. The 2-core run was restricted with `taskset -c 0,1`, which `nproc` and `ovchar` honour, so `ovchar` ran two workers. The CPU figures are the sum over both corners that `ovchar` prints. The Liberty covers `ov_inv_1`, the three drawn slices and the three physical cells. The sign-off step covers `signoff/ovadder.toml` alone: four row cells, three slices with their truth benches, the two published 8T cores, the logic, liberty and arcs checks of every drawn cell at tt and ss, and one fault. The test step includes `tests/test_ovchar.py`, which characterises a small inverter of its own and reads it back, and `tests/test_history.py`, which simulates the extracted xor8 slice three times. Later issues must measure again as each step is added.
+The 8-core columns come from `.ci/run` on a clean clone of main at commit 35de231, and the 2-core columns from one at commit ce912c5 restricted with `taskset -c 0,1`, which `nproc`, `ovchar` and the flow's thread count honour. The two commits build the same cells, Liberty and block. Both ran on 2026-12-20 with an empty HOME on the same machine, with nothing else running. That machine is the slower kind: its Liberty step took 1694 CPU-seconds where the run of fc32b42 took 851 s for 263 of the 272 runs.
+
+The Liberty covers `ov_inv_1`, `ov_buf_1`, `ov_tie_1`, the three drawn slices and the three physical cells. The routed block is `make block` with its yosys netlist and the whole flow, which runs mostly on one core. The test step includes `tests/test_ovchar.py`, which characterises a small inverter of its own, `tests/test_history.py`, which simulates the extracted xor8 slice three times, and `tests/test_block.py`, which reads the routed block and builds small databases in OpenROAD. It takes 7 CPU-minutes against the 5 planned. The sign-off step covers `signoff/ovadder.toml` alone, now with the routed check. Later issues must measure again as each step is added.
