@@ -49,7 +49,7 @@ A table row of a slice is one transient of seven copies, and a slice needs 84 of
 
 Each difference is the worst over the four runs (tt and ss, 18.6 ps and 2507 ps), in ps and in percent each on its own,, from `make steps` at commit 3601415, four studies at once on 8 cores. The small loads' slews of about 25 ps set the limit: a fixed step needs 5 ps to keep them well inside 2 ps, and costs three to four times as much as the chosen setting. With tighter local tolerances the solver takes fine steps on the edges by itself and long ones over the settled 10 ns holds, so the chosen setting keeps every delay within 0.71 ps and every slew within 0.46 ps at under 3 s a run. The plan's review had found 3.4 s to 6.8 s a run on the schematic with a 10 ps step.
 
-The three drawn slices and `ov_inv_1` need 263 runs a corner (252 for the slices, 7 for the inverter and a DC run for each cell's leakage). `make lib` took 399 s and 391 s of CPU for tt and ss (51 s and 54 s on 8 cores) at commit 3601415, 13.2 CPU-minutes of the 40 that the plan gives Liberty, and 14.2 CPU-minutes in the CI run of fc32b42. `ov_buf_1` and `ov_tie_1` add 9 runs a corner, 272 in all. On the machine of the Budgets table below the same runs cost twice as much, 1694 s of CPU for both corners or 3.1 s a run. At that cost all six slices would take about 55 CPU-minutes, over the 40 of the budget, so the Liberty runs must get cheaper before the remaining three slices land (pending row `plan:budget:liberty`).
+The three drawn slices and `ov_inv_1` need 263 runs a corner (252 for the slices, 7 for the inverter and a DC run for each cell's leakage). `make lib` took 399 s and 391 s of CPU for tt and ss (51 s and 54 s on 8 cores) at commit 3601415, 13.2 CPU-minutes of the 40 that the plan gives Liberty, and 14.2 CPU-minutes in the CI run of fc32b42. `ov_buf_1` and `ov_tie_1` add 9 runs a corner, 272 in all. On the machine of the Budgets table below the same runs cost twice as much, 1694 s to 2080 s of CPU for both corners or 3.1 s to 3.8 s a run. At that cost all six slices would take about 55 to 67 CPU-minutes, over the 40 of the budget, so the Liberty runs must get cheaper before the remaining three slices land (pending row `plan:budget:liberty`).
 
 ## Budgets
 
@@ -67,6 +67,6 @@ CI must end within 60 minutes on a machine that may have only 2 cores, and machi
 | Comparison and array benches | 10 | not built yet | | not built yet | |
 | Total | 100 | 503 s | 2882 s (48.0 min) | 1458 s | 2782 s (46.4 min) |
 
-The 8-core columns come from `.ci/run` on a clean clone of main at commit 35de231, and the 2-core columns from one at commit ce912c5 restricted with `taskset -c 0,1`, which `nproc`, `ovchar` and the flow's thread count honour. The two commits build the same cells, Liberty and block. Both ran on 2026-12-20 with an empty HOME on the same machine, with nothing else running. That machine is the slower kind: its Liberty step took 1694 CPU-seconds where the run of fc32b42 took 851 s for 263 of the 272 runs.
+The 8-core columns come from `.ci/run` on a clean clone of main at commit 35de231, and the 2-core columns from one at commit ce912c5 restricted with `taskset -c 0,1`, which `nproc`, `ovchar` and the flow's thread count honour. The two commits build the same cells, Liberty and block. Both ran on 2026-12-20 with an empty HOME on the same machine, with nothing else running. That machine is the slower kind: its Liberty step took 1694 CPU-seconds where the run of fc32b42 took 851 s for 263 of the 272 runs. A later run of `.ci/run` on the same machine at commit 6fc7a63, with the same runs, took 2080 CPU-seconds for Liberty and 54.3 CPU-minutes in all, so a step's CPU time can vary by a fifth from run to run.
 
 The Liberty covers `ov_inv_1`, `ov_buf_1`, `ov_tie_1`, the three drawn slices and the three physical cells. The routed block is `make block` with its yosys netlist and the whole flow, which runs mostly on one core. The test step includes `tests/test_ovchar.py`, which characterises a small inverter of its own, `tests/test_history.py`, which simulates the extracted xor8 slice three times, and `tests/test_block.py`, which reads the routed block and builds small databases in OpenROAD. It takes 7 CPU-minutes against the 5 planned. The sign-off step covers `signoff/ovadder.toml` alone, now with the routed check. Later issues must measure again as each step is added.
