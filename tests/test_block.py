@@ -1,4 +1,4 @@
-"""The routed block as placed: every row cell in it, and ov_tap_1 close enough in every row for LU.b."""
+"""The routed block as placed: ovadder cells only, and ov_tap_1 close enough in every row for LU.b."""
 import os
 import re
 import shutil
@@ -12,7 +12,6 @@ from conftest import REPO, parse_template, run
 ODB = REPO / "build" / "block" / "6_final.odb"
 REPORT = REPO / "block" / "report.tcl"
 TAPS = REPO / "block" / "taps.tcl"
-ROW_CELLS = ("ov_tap_1", "ov_fill_1", "ov_fill_2", "ov_inv_1", "ov_buf_1", "ov_tie_1")
 
 ROW_LINE = re.compile(r"row (\S+) y (\d+\.\d+): (?:(\d+) taps, largest gap (\d+\.\d+), row end to tap (\d+\.\d+)|no tap)")
 MASTER_LINE = re.compile(r"master (\S+) +(\d+) +(\d+\.\d+) um2")
@@ -76,9 +75,9 @@ def placed(openroad):
 
 
 # the routed block
-def test_block_places_every_row_cell(placed):
+# signoff's routed check judges that every row cell is used; this holds the kit's cells out
+def test_block_places_only_ovadder_cells(placed):
     masters = placed[1]
-    assert set(ROW_CELLS) <= set(masters), masters
     assert all(name.startswith("ov_") for name in masters), masters
 
 

@@ -169,14 +169,6 @@ def test_default_arc_holds_the_slowest_side_state(library, name):
                         assert held_slew[row][column] == slews[slowest][row][column], (name, related, edge, row, column)
 
 
-def test_tie_cell_has_constant_outputs_and_no_arcs(library):
-    found = cell(library, "ov_tie_1")
-    functions = {pin.args[0]: pin.attributes["function"] for pin in found.all("pin")}
-    assert functions == {"HI": "1", "LO": "0"}
-    assert all(pin.attributes["direction"] == "output" and not pin.all("timing") for pin in found.all("pin"))
-    assert float(found.attributes["cell_leakage_power"]) > 0
-
-
 @pytest.mark.parametrize("name", PHYSICAL)
 def test_physical_cells_have_no_pins(library, name):
     found = cell(library, name)

@@ -35,7 +35,7 @@ The netlist holds 48 buffers, 52 inverters and 4 tie cells. The flow adds the re
 | 2, 4, ..., 18 | 4 | 39.36 um | 0.48 um |
 | 1, 3, ..., 17 | 3 | 39.36 um | 0.48 um |
 
-Every point of a row is therefore within 19.68 um of a tap centre in its own row, inside the 20 um of rule LU.b. `tests/test_block.py` holds every row of the built block to a gap of at most 40 um and to at most 20 um from each row end, and checks that every row cell is placed.
+Every point of a row is therefore within 19.68 um of a tap centre in its own row, inside the 20 um of rule LU.b. `tests/test_block.py` holds every row of the built block to a gap of at most 40 um and to at most 20 um from each row end, and checks that no kit cell is placed.
 
 The kit's DRC deck does not judge this. In an exploration run without the end caps, the first tap of every other row stood 39.84 um from the row's start and signoff's DRC of the block still passed, so the end caps come from the tap rule and the test, not from DRC.
 
