@@ -30,13 +30,25 @@ EXTRACTED := build/extracted/stamp
 comma := ,
 space := $(subst ,, )
 
+# the kit's cells that the comparison bench drives its inputs with and builds its reference from
+KIT_CELLS := sg13g2_buf_1 sg13g2_xor2_1 sg13g2_mux2_1
+KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+
+# comparison bench: every design of benches/compare.designs at tt and ss in one pool
+COMPARE_CSV := build/results/compare_tt.csv build/results/compare_ss.csv
+COMPARE_INPUTS := benches/compare.designs benches/compare.sp.in benches/compare_op.sp.in benches/kit_fa_ref.cir \
+    benches/keeper/fa_xnor8_keeper.cir cdl/ov_fa_xnor8_1.cdl build/results/widths.txt
+COMPARE := $(OVCHAR) compare --limits signoff/ovadder.limits.toml --corners tt,ss --designs benches/compare.designs \
+    --extracted build/extracted --lef build/lef --kit-lef $(KIT_LEF) --widths build/results/widths.txt \
+    --benches benches --work build/compare --out build/results
+
 # published cores, schematic only: the subcircuit travels inside the deck
 PUBLISHED := fa_xor8 fa_xnor8
 PUBLISHED_DECKS := $(PUBLISHED:%=build/benches/published/truth_%.sp)
 
-.PHONY: all ovgen ovchar cells benches extract lib steps verilog block signoff test views clean
+.PHONY: all ovgen ovchar cells benches extract lib steps verilog compare reread block signoff test views clean
 
-all: cells benches lib verilog block signoff
+all: cells benches lib verilog compare block signoff
 
 ovgen: $(OVGEN)
 
@@ -79,7 +91,7 @@ benches: $(TRUTH_DECKS) $(PUBLISHED_DECKS)
 # the netlists that signoff simulates, with their own out folder so a sign-off run keeps its reports
 $(EXTRACTED): $(CELLS) $(LOGIC_CELLS:%=cdl/%.cdl)
 	@mkdir -p $(dir $@)
-	signoff extract --out build/signoff/extract signoff/ovadder.toml $(LOGIC_CELLS)
+	signoff extract --out build/signoff/extract signoff/ovadder.toml $(LOGIC_CELLS) $(KIT_CELLS)
 	touch $@
 
 extract: $(EXTRACTED)
@@ -107,6 +119,19 @@ verilog: build/lib/ovadder_tt.lib $(OVCHAR)
 	@mkdir -p build/verilog
 	$(OVCHAR) verilog --lib build/lib/ovadder_tt.lib --out build/verilog
 
+build/results/widths.txt: $(OVGEN)
+	@mkdir -p $(dir $@)
+	$(OVGEN) --measure $(TRUTH_CELLS) > $@
+
+$(COMPARE_CSV) &: $(EXTRACTED) $(OVCHAR) $(CELLS) $(COMPARE_INPUTS) signoff/ovadder.limits.toml
+	$(COMPARE)
+
+compare: $(COMPARE_CSV)
+
+# the walks already run, read again by a new ovchar
+reread: $(OVCHAR)
+	$(COMPARE) --reuse
+
 # routed block: every row cell through the kit's ORFS platform, in build/block/orfs
 BLOCK_WORK := build/block/orfs
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/block/base
@@ -126,10 +151,10 @@ build/block/6_final.gds: build/block/ov_front.v $(CELLS) $(LIBS) block/config.mk
 
 block: build/block/6_final.gds
 
-signoff: cells benches lib verilog block
+signoff: cells benches lib verilog compare block
 	signoff run signoff/ovadder.toml
 
-test: $(OVGEN) $(OVCHAR) $(EXTRACTED) build/block/6_final.gds
+test: $(OVGEN) $(OVCHAR) $(EXTRACTED) $(COMPARE_CSV) build/block/6_final.gds
 	$(PYTHON) -m pytest -q tests
 
 views: cells benches lib verilog

@@ -3,14 +3,12 @@
 #include <algorithm>
 #include <array>
 #include <chrono>
-#include <cctype>
 #include <cmath>
 #include <cstdio>
-#include <fstream>
 #include <map>
-#include <sstream>
 #include <tuple>
 
+#include "deck.h"
 #include "fill.h"
 #include "pool.h"
 #include "raw.h"
@@ -22,78 +20,10 @@ namespace characterise {
 
 namespace {
 
-std::string lower(std::string text) {
-    for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
-std::string number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
-
-std::string read_text(const fs::path& path) {
-    std::ifstream file(path, std::ios::binary);
-    if (!file) throw Error("cannot read " + path.string());
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-void write_text(const fs::path& path, const std::string& text) {
-    std::ofstream file(path, std::ios::binary);
-    file << text;
-    if (!file.flush()) throw Error("cannot write " + path.string());
-}
-
-// the port order of the cell's .subckt line, continuation lines included
-std::vector<std::string> ports(const std::string& netlist, const std::string& cell, const std::string& where) {
-    std::istringstream lines(netlist);
-    std::vector<std::string> found;
-    bool inside = false;
-    for (std::string line; std::getline(lines, line);) {
-        std::istringstream words(line);
-        std::string word;
-        if (inside) {
-            if (!(words >> word) || word != "+") break;
-        } else {
-            std::string keyword, name;
-            if (!(words >> keyword >> name) || lower(keyword) != ".subckt" || name != cell) continue;
-            inside = true;
-        }
-        while (words >> word) found.push_back(word);
-    }
-    if (!inside) throw Error(where + " has no .subckt " + cell);
-    return found;
-}
-
-double lef_area(const fs::path& path) {
-    std::istringstream lines(read_text(path));
-    for (std::string line; std::getline(lines, line);) {
-        std::istringstream words(line);
-        std::string size, by, semicolon;
-        double width, height;
-        if (words >> size && size == "SIZE" && words >> width >> by >> height && by == "BY") return width * height;
-    }
-    throw Error(path.string() + " has no SIZE line");
-}
-
-std::string spiceinit(const fs::path& kit) {
-    std::string text;
-    std::vector<fs::path> models;
-    for (const auto& entry : fs::directory_iterator(kit / "libs.tech" / "ngspice" / "osdi"))
-        if (entry.path().extension() == ".osdi") models.push_back(entry.path());
-    std::sort(models.begin(), models.end());
-    if (models.empty()) throw Error("no compiled models in " + (kit / "libs.tech/ngspice/osdi").string());
-    for (const auto& model : models) text += "osdi '" + model.string() + "'\n";
-    return text + "set num_threads=1\nset ng_nomodcheck\n";
-}
-
-// a reader's message, with the file in front unless it names it already
-std::string located(const std::string& message, const std::string& where) {
-    return message.rfind(where, 0) == 0 ? message : where + ": " + message;
-}
+using deck::located;
+using deck::lower;
+using deck::number;
+using deck::read_text;
 
 struct EdgeReading {
     std::map<std::string, wave::Edge> outputs;  // the outputs that switched
@@ -336,11 +266,10 @@ std::vector<Figure> row(const Settings& settings, const std::string& name, const
     std::string text = read_text(netlist);
     Run run{name, index, state, slew, settings.work};
     if (!settings.reuse) {
-        fs::create_directories(run.folder);
-        write_text(run.folder / "run.sp", arc_deck(settings, cell, ports(text, name, netlist.string()), run,
-                                                   netlist.string(), read_text(settings.benches / "arc.sp.in")));
-        write_text(run.folder / ".spiceinit", spiceinit(settings.kit));
-        fs::remove(run.folder / "out.raw");
+        deck::prepare(run.folder,
+                      arc_deck(settings, cell, deck::ports(text, name, netlist.string()), run, netlist.string(),
+                               read_text(settings.benches / "arc.sp.in")),
+                      deck::spiceinit(settings.kit));
         std::vector<pool::Job> jobs{{run.folder, ""}};
         double before = pool::children_cpu_seconds();
         pool::run(jobs, 1);
@@ -362,7 +291,7 @@ liberty::Library library(const Settings& settings, const std::vector<std::string
     if (settings.slews.empty() || settings.loads.empty()) throw Error("no slews or loads");
     std::string arc_template = read_text(settings.benches / "arc.sp.in");
     std::string leakage_template = read_text(settings.benches / "leakage.sp.in");
-    std::string init = settings.reuse ? "" : spiceinit(settings.kit);
+    std::string init = settings.reuse ? "" : deck::spiceinit(settings.kit);
 
     struct Plan {
         logic::Cell cell;
@@ -375,14 +304,14 @@ liberty::Library library(const Settings& settings, const std::vector<std::string
     std::vector<pool::Job> jobs;
     for (const auto& name : names) {
         Plan plan{logic::describe(name), {}, {}, {}, 0};
-        plan.area = lef_area(settings.lef / (name + ".lef"));
+        plan.area = deck::lef_area(settings.lef / (name + ".lef"), name);
         if (plan.cell.physical) {
             plans.push_back(plan);
             continue;
         }
         fs::path netlist = fs::absolute(settings.extracted / (name + ".spice"));
         std::string netlist_text = read_text(netlist);
-        plan.ports = ports(netlist_text, name, netlist.string());
+        plan.ports = deck::ports(netlist_text, name, netlist.string());
         for (const auto& pin : plan.cell.inputs)
             if (std::find(plan.ports.begin(), plan.ports.end(), pin) == plan.ports.end())
                 throw Error(netlist.string() + ": " + name + " has no port " + pin);
@@ -398,25 +327,18 @@ liberty::Library library(const Settings& settings, const std::vector<std::string
                             cell_folder / (state_name(plan.cell, state, input) + "_s" + std::to_string(slew))};
                     plan.runs.push_back(run);
                     jobs.push_back({run.folder, ""});
-                    if (!settings.reuse) {
-                        fs::create_directories(run.folder);
-                        write_text(run.folder / "run.sp",
-                                   arc_deck(settings, plan.cell, plan.ports, run, netlist.string(), arc_template));
-                        write_text(run.folder / ".spiceinit", init);
-                        fs::remove(run.folder / "out.raw");
-                    }
+                    if (!settings.reuse)
+                        deck::prepare(run.folder,
+                                      arc_deck(settings, plan.cell, plan.ports, run, netlist.string(), arc_template),
+                                      init);
                 }
             }
         }
         plan.leakage = cell_folder / "leakage";
         jobs.push_back({plan.leakage, ""});
-        if (!settings.reuse) {
-            fs::create_directories(plan.leakage);
-            write_text(plan.leakage / "run.sp",
-                       leakage_deck(settings, plan.cell, plan.ports, netlist.string(), leakage_template));
-            write_text(plan.leakage / ".spiceinit", init);
-            fs::remove(plan.leakage / "out.raw");
-        }
+        if (!settings.reuse)
+            deck::prepare(plan.leakage, leakage_deck(settings, plan.cell, plan.ports, netlist.string(), leakage_template),
+                          init);
         plans.push_back(plan);
     }
 

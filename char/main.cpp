@@ -15,6 +15,7 @@
 
 #include "../src/output.h"
 #include "characterise.h"
+#include "compare.h"
 #include "corners.h"
 #include "fill.h"
 #include "liberty.h"
@@ -34,6 +35,8 @@ const char* usage =
     "       ovchar verilog --lib FILE --out DIR [--slew NS] [--load PF]\n"
     "       ovchar steps --limits FILE --corner NAME --cell CELL --input PIN --state N --slew INDEX\n"
     "                    --extracted DIR --benches DIR --work DIR --try STEP/RELTOL/TRTOL,...\n"
+    "       ovchar compare --limits FILE --corners NAME,... --designs FILE --extracted DIR --lef DIR\n"
+    "                      --kit-lef FILE --widths FILE --benches DIR --work DIR --out DIR [--jobs N] [--reuse]\n"
     "       ovchar walk";
 
 // the kit's Liberty grid: input slew in ns and load in pF
@@ -298,6 +301,54 @@ int step_study(const std::vector<std::string>& args) {
     return 0;
 }
 
+// Every design of the comparison bench at each corner, into DIR/compare_CORNER.csv.
+int comparison(const std::vector<std::string>& args) {
+    auto found = options(args,
+                         {"--limits", "--corners", "--designs", "--extracted", "--lef", "--kit-lef", "--widths",
+                          "--benches", "--work", "--out", "--jobs"},
+                         {"--reuse"});
+    compare::Settings settings;
+    std::vector<corners::Corner> known = corners::read(required(found, "--limits"));
+    for (const auto& name : split(required(found, "--corners"))) {
+        auto corner = std::find_if(known.begin(), known.end(), [&](const auto& c) { return c.name == name; });
+        if (corner == known.end()) throw Failure("no corner " + name + " in " + required(found, "--limits"));
+        settings.corners.push_back(*corner);
+    }
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root) throw Failure("PDK_ROOT is not set");
+    settings.kit = fs::path(root) / "ihp-sg13g2";
+    settings.extracted = required(found, "--extracted");
+    settings.lef = required(found, "--lef");
+    settings.kit_lef = required(found, "--kit-lef");
+    settings.widths = required(found, "--widths");
+    settings.benches = required(found, "--benches");
+    settings.work = required(found, "--work");
+    settings.reuse = found.count("--reuse") > 0;
+    settings.workers = cores();
+    if (found.count("--jobs")) settings.workers = static_cast<int>(positive(found["--jobs"], "--jobs"));
+    if (settings.workers < 1) settings.workers = 1;
+
+    output::Files files;
+    std::error_code made;
+    fs::create_directories(required(found, "--out"), made);
+    if (made) throw Failure("cannot create " + required(found, "--out") + ": " + made.message());
+    try {
+        std::string designs_file = required(found, "--designs");
+        auto designs = compare::parse_designs(read(designs_file), designs_file);
+        auto rows = compare::run(settings, designs);
+        for (const auto& corner : settings.corners) {
+            files.add(fs::path(required(found, "--out")) / ("compare_" + corner.name + ".csv"),
+                      compare::csv(rows.at(corner.name), corner.name));
+            std::printf("%s", compare::ranking(rows.at(corner.name), corner.name).c_str());
+        }
+    } catch (const std::runtime_error& error) {
+        throw Failure(error.what());
+    }
+    std::fflush(stdout);
+    files.commit();
+    return 0;
+}
+
 int print_walk() {
     for (int state : walk::every_pair(8)) std::printf("%d\n", state);
     return 0;
@@ -315,6 +366,7 @@ int main(int argc, char** argv) {
         if (command == "liberty") return liberty_file(args);
         if (command == "verilog") return verilog_files(args);
         if (command == "steps") return step_study(args);
+        if (command == "compare") return comparison(args);
         if (command == "walk" && args.empty()) return print_walk();
         if (command == "--help" || command == "-h") {
             std::printf("%s\n", usage);

@@ -25,41 +25,11 @@ int carry(int state) {
     return (a & b) | (ci & (a ^ b));
 }
 
-std::string ns(long long ps) {
-    std::ostringstream out;
-    out << ps / 1000;
-    if (ps % 1000) {
-        std::string fraction = std::to_string(1000 + ps % 1000).substr(1);
-        while (fraction.back() == '0') fraction.pop_back();
-        out << "." << fraction;
-    }
-    out << "n";
-    return out.str();
-}
-
-// numbers as continuation lines of at most a dozen
-std::string wrapped(const std::vector<std::string>& items) {
-    std::ostringstream out;
-    for (size_t i = 0; i < items.size(); ++i) {
-        if (i % 12 == 0) out << "\n+";
-        out << " " << items[i];
-    }
-    return out.str();
-}
-
-// points of a piecewise-linear source for one input: an edge wherever its bit changes
-std::string pwl(const std::vector<int>& states, int input) {
-    auto level = [](int value) { return std::string(value ? "{vdd}" : "0"); };
-    std::vector<std::string> points{"0 " + level(bit(states[0], input))};
-    for (size_t k = 1; k < states.size(); ++k) {
-        int before = bit(states[k - 1], input);
-        int after = bit(states[k], input);
-        if (before == after) continue;
-        long long edge = static_cast<long long>(k) * hold;
-        points.push_back(ns(edge) + " " + level(before));
-        points.push_back(ns(edge + ramp) + " " + level(after));
-    }
-    return wrapped(points);
+// levels of one input over the walk
+std::vector<int> levels(const std::vector<int>& states, int input) {
+    std::vector<int> out;
+    for (int state : states) out.push_back(bit(state, input));
+    return out;
 }
 
 std::string states_text(const std::vector<int>& states) {
@@ -124,22 +94,22 @@ std::map<std::string, std::string> values(const Bench& bench) {
         {"NETLIST", netlist_text(bench)},
         {"WALK", states_text(states)},
         {"STEPS", std::to_string(steps)},
-        {"STEP", ns(grid)},
-        {"STOP", ns(stop)},
-        {"PWL_A", pwl(states, 0)},
-        {"PWL_B", pwl(states, 1)},
-        {"PWL_CI", pwl(states, 2)},
-        {"AT", wrapped(at)},
-        {"FROM_A", wrapped(from_a)},
-        {"FROM_B", wrapped(from_b)},
-        {"FROM_CI", wrapped(from_ci)},
-        {"TO_A", wrapped(to_a)},
-        {"TO_B", wrapped(to_b)},
-        {"TO_CI", wrapped(to_ci)},
-        {"WANT_S", wrapped(want_s)},
-        {"WANT_CO", wrapped(want_co)},
-        {"WANT_CORE_S", wrapped(want_core_s)},
-        {"WANT_CORE_CO", wrapped(want_core_co)},
+        {"STEP", walk::ns(grid)},
+        {"STOP", walk::ns(stop)},
+        {"PWL_A", walk::pwl(levels(states, 0), "{vdd}", hold, ramp)},
+        {"PWL_B", walk::pwl(levels(states, 1), "{vdd}", hold, ramp)},
+        {"PWL_CI", walk::pwl(levels(states, 2), "{vdd}", hold, ramp)},
+        {"AT", walk::wrapped(at)},
+        {"FROM_A", walk::wrapped(from_a)},
+        {"FROM_B", walk::wrapped(from_b)},
+        {"FROM_CI", walk::wrapped(from_ci)},
+        {"TO_A", walk::wrapped(to_a)},
+        {"TO_B", walk::wrapped(to_b)},
+        {"TO_CI", walk::wrapped(to_ci)},
+        {"WANT_S", walk::wrapped(want_s)},
+        {"WANT_CO", walk::wrapped(want_co)},
+        {"WANT_CORE_S", walk::wrapped(want_core_s)},
+        {"WANT_CORE_CO", walk::wrapped(want_core_co)},
         {"CORE_S", bench.core_s.name},
         {"CORE_CO", bench.core_co.name},
     };

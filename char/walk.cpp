@@ -1,6 +1,7 @@
 #include "walk.h"
 
 #include <algorithm>
+#include <sstream>
 #include <stdexcept>
 
 namespace walk {
@@ -31,6 +32,39 @@ std::vector<int> every_pair(int states) {
     }
     std::reverse(circuit.begin(), circuit.end());
     return circuit;
+}
+
+std::string ns(long long ps) {
+    std::ostringstream out;
+    out << ps / 1000;
+    if (ps % 1000) {
+        std::string fraction = std::to_string(1000 + ps % 1000).substr(1);
+        while (fraction.back() == '0') fraction.pop_back();
+        out << "." << fraction;
+    }
+    out << "n";
+    return out.str();
+}
+
+std::string wrapped(const std::vector<std::string>& items) {
+    std::ostringstream out;
+    for (size_t i = 0; i < items.size(); ++i) {
+        if (i % 12 == 0) out << "\n+";
+        out << " " << items[i];
+    }
+    return out.str();
+}
+
+std::string pwl(const std::vector<int>& levels, const std::string& high, long long hold, long long ramp) {
+    auto level = [&](int value) { return value ? high : std::string("0"); };
+    std::vector<std::string> points{"0 " + level(levels.at(0))};
+    for (size_t k = 1; k < levels.size(); ++k) {
+        if (levels[k - 1] == levels[k]) continue;
+        long long edge = static_cast<long long>(k) * hold;
+        points.push_back(ns(edge) + " " + level(levels[k - 1]));
+        points.push_back(ns(edge + ramp) + " " + level(levels[k]));
+    }
+    return wrapped(points);
 }
 
 }  // namespace walk

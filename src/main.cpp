@@ -10,13 +10,24 @@
 #include "cells/cells.h"
 #include "gds.h"
 #include "lef.h"
+#include "measure.h"
 #include "output.h"
 
 namespace fs = std::filesystem;
 
 namespace {
 
-const char* usage = "usage: ovgen [--out DIR] all | CELL... ; ovgen --list ; ovgen --template";
+const char* usage =
+    "usage: ovgen [--out DIR] all | CELL... ; ovgen --measure all | CELL... ; ovgen --list ; ovgen --template";
+
+const char* measure_help =
+    "--measure prints each cell's core_width_um and device_width_um and writes no files. The core width runs from the\n"
+    "left edge of the leftmost to the right edge of the rightmost shape on Activ, GatPoly, Cont,\n"
+    "Metal1, Via1 and Metal2. The VDD and VSS rails (Metal1 across the whole cell) are left out. An\n"
+    "adder slice also leaves out every shape wholly inside its tap column (x from 0 to tap_width),\n"
+    "Metal1 of CI that touches its left edge and Metal1 of CO that touches its right edge. A cell\n"
+    "with no other shape (a filler) measures 0. The device width is the length along x covered by\n"
+    "Activ that GatPoly overlaps, gaps between strips left out.";
 
 struct Failure : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -52,12 +63,17 @@ void print_template() {
 
 int run(const std::vector<std::string>& args) {
     fs::path out = "build";
+    bool out_given = false;
+    bool measuring = false;
     std::vector<std::string> names;
     for (size_t i = 0; i < args.size(); ++i) {
         const std::string& arg = args[i];
         if (arg == "--out") {
             if (i + 1 >= args.size() || args[i + 1].empty()) throw Failure("--out needs a folder");
             out = args[++i];
+            out_given = true;
+        } else if (arg == "--measure") {
+            measuring = true;
         } else if (arg == "--list") {
             for (const auto& [name, builder] : cells::registry()) std::printf("%s\n", name.c_str());
             return 0;
@@ -65,7 +81,7 @@ int run(const std::vector<std::string>& args) {
             print_template();
             return 0;
         } else if (arg == "--help" || arg == "-h") {
-            std::printf("%s\n", usage);
+            std::printf("%s\n%s\n", usage, measure_help);
             return 0;
         } else if (!arg.empty() && arg[0] == '-') {
             throw Failure("unknown option '" + arg + "'");
@@ -74,6 +90,7 @@ int run(const std::vector<std::string>& args) {
         }
     }
     if (names.empty()) throw Failure("no cell named; " + std::string(usage));
+    if (measuring && out_given) throw Failure("--measure writes no files, so it takes no --out");
 
     // every name is checked before anything is drawn or written
     std::set<std::string> known;
@@ -94,6 +111,18 @@ int run(const std::vector<std::string>& args) {
         for (const auto& [cell, builder] : cells::registry()) {
             if (cell == name) views.push_back(builder());
         }
+    }
+
+    // every cell is measured before the first line is printed
+    if (measuring) {
+        std::vector<std::pair<int64_t, int64_t>> widths;
+        for (const auto& view : views)
+            widths.push_back({measure::core_width(*view.cell, !view.row), measure::device_width(*view.cell)});
+        for (size_t i = 0; i < views.size(); ++i) {
+            std::printf("%s core_width_um = %s device_width_um = %s\n", views[i].cell->name().c_str(),
+                        geom::um_text(widths[i].first).c_str(), geom::um_text(widths[i].second).c_str());
+        }
+        return 0;
     }
 
     std::error_code error;

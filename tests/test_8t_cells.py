@@ -15,7 +15,7 @@ from test_truth_bench import OVCHAR, TEMPLATE, kit, ovchar  # noqa: F401 (fixtur
 CELLS = ("ov_fa_xor8_1", "ov_fa_xnor8_1")
 CORNERS = {"tt": ("mos_tt", 25, 1.2), "ss": ("mos_ss", 125, 1.08)}
 ADDED_ROW = re.compile(r"\*\s+(M[NP]\d+)\s+\S+\s+added:")
-DEVICE_LINE = re.compile(r"(M[NP]\d+) ")
+DEVICE_LINE = re.compile(r"X?(M[NP]\d+) ")
 FIGURE = re.compile(r"^failed_steps = ([0-9.]+)$", re.M)
 MISSED = re.compile(r"^step \d+: [01]{3} -> [01]{3}, .* missed$", re.M)
 STEP = re.compile(r"^step (\d+): ([01]{3}) -> ([01]{3}), ", re.M)
@@ -46,7 +46,8 @@ def added_devices(cdl_text):
 
 def schematic(cdl_text, cell, without=None):
     """The CDL's subcircuit as ngspice reads it, with one device left out. The kit's MOSFETs are
-    subcircuits, so each M line becomes an X line."""
+    subcircuits, so each M line becomes an X line. A bench subcircuit, already of X lines, passes
+    through unchanged, and a device is named without its X."""
     body = cdl_text[cdl_text.index(".SUBCKT"):cdl_text.index(".ENDS")].splitlines()
     lines = [f".subckt {cell} A B CI S CO VDD VSS"]
     found = without is None
@@ -57,7 +58,7 @@ def schematic(cdl_text, cell, without=None):
         if match.group(1) == without:
             found = True
             continue
-        lines.append("X" + line)
+        lines.append(line if line.startswith("X") else "X" + line)
     assert found, f"{without} is not a device of the CDL"
     return "\n".join(lines + [f".ends {cell}"]) + "\n"
 
@@ -72,35 +73,42 @@ def cases():
     return out
 
 
+def truth_run(kit, folder, name, netlist, corner, probes=None):
+    """ngspice result of the truth bench on the subcircuit NAME of a netlist, in its own folder, with
+    a level line for each probed node at every step."""
+    (folder / "cell.cir").write_text(netlist)
+    result = run([str(OVCHAR), "truth", "--cell", name, "--core-s", "sc", "--core-co", "cc",
+                  "--template", str(TEMPLATE), "--netlist", str(folder / "cell.cir"),
+                  "--out", str(folder / "deck.sp")])
+    assert result.returncode == 0, result.stderr
+
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    with open(folder / ".spiceinit", "a") as init:
+        init.write("set num_threads=1\n")
+    library, temperature, vdd = CORNERS[corner]
+    header = [
+        f"* truth bench of {name} at {corner}",
+        f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib {library}",
+        f".temp {temperature}",
+        f".param vdd={vdd}",
+        f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+    ]
+    deck = (folder / "deck.sp").read_text()
+    if probes:
+        deck = with_probes(deck, probes)
+    (folder / "run.sp").write_text("\n".join(header + deck.splitlines()[1:]) + "\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    return run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment)
+
+
 @pytest.fixture(scope="module")
 def truth_runs(ovchar, kit, tmp_path_factory):
     def simulate(case, folder):
         cell, without, corner = case
         name = f"{cell}_without_{without}" if without else cell
         text = (REPO / "cdl" / f"{cell}.cdl").read_text()
-        (folder / "cell.cir").write_text(schematic(text, name, without))
-        result = run([str(OVCHAR), "truth", "--cell", name, "--core-s", "sc", "--core-co", "cc",
-                      "--template", str(TEMPLATE), "--netlist", str(folder / "cell.cir"),
-                      "--out", str(folder / "deck.sp")])
-        assert result.returncode == 0, result.stderr
-
-        shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder)
-        with open(folder / ".spiceinit", "a") as init:
-            init.write("set num_threads=1\n")
-        library, temperature, vdd = CORNERS[corner]
-        header = [
-            f"* truth bench of {name} at {corner}",
-            f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib {library}",
-            f".temp {temperature}",
-            f".param vdd={vdd}",
-            f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-        ]
-        deck = (folder / "deck.sp").read_text()
-        if without is None:
-            deck = with_probes(deck, CORE_NODES[cell])
-        (folder / "run.sp").write_text("\n".join(header + deck.splitlines()[1:]) + "\n")
-        environment = dict(os.environ, PDK="ihp-sg13g2")
-        return run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment)
+        probes = CORE_NODES[cell] if without is None else None
+        return truth_run(kit, folder, name, schematic(text, name, without), corner, probes)
 
     # folders first: tmp_path_factory is not safe across threads
     all_cases = cases()
@@ -145,6 +153,36 @@ def device_size(cdl_text, name):
     return match.groups()
 
 
+def switching_point(kit, folder, title, corner, nmos, pmos):
+    """Input level at which an inverter's output equals its input, from a DC sweep. Each device is
+    given as (model, w, l), as device_size reads it."""
+    (nmodel, nw, nl), (pmodel, pw, pl) = nmos, pmos
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    with open(folder / ".spiceinit", "a") as init:
+        init.write("set num_threads=1\n")
+    library, temperature, vdd = CORNERS[corner]
+    (folder / "run.sp").write_text("\n".join([
+        f"* switching point of {title} at {corner}",
+        f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib {library}",
+        f".temp {temperature}",
+        f"vdd vdd 0 {vdd}",
+        "vin in 0 0",
+        f"xn out in 0 0 {nmodel} w={nw} l={nl} ng=1 m=1",
+        f"xp out in vdd vdd {pmodel} w={pw} l={pl} ng=1 m=1",
+        ".control",
+        f"dc vin 0 {vdd} 0.0005",
+        "let difference = v(out) - v(in)",
+        "meas dc crossing when difference=0",
+        'echo "switching = $&crossing"',
+        ".endc",
+        ".end",
+    ]) + "\n")
+    result = run(["ngspice", "-b", "run.sp"], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"))
+    found = SWITCHING.findall(result.stdout)
+    assert result.returncode == 0 and len(found) == 1, f"{title} {corner}: {result.stdout[-1000:]}"
+    return float(found[0])
+
+
 @pytest.fixture(scope="module")
 def switching_points(kit, tmp_path_factory):
     """Input level at which each restoring inverter's output equals its input, from a DC sweep."""
@@ -156,31 +194,8 @@ def switching_points(kit, tmp_path_factory):
                 jobs.append((cell, node, corner, device_size(text, nmos), device_size(text, pmos)))
 
     def sweep(job, folder):
-        cell, node, corner, (nmodel, nw, nl), (pmodel, pw, pl) = job
-        shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder)
-        with open(folder / ".spiceinit", "a") as init:
-            init.write("set num_threads=1\n")
-        library, temperature, vdd = CORNERS[corner]
-        (folder / "run.sp").write_text("\n".join([
-            f"* switching point of {cell} {node} at {corner}",
-            f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib {library}",
-            f".temp {temperature}",
-            f"vdd vdd 0 {vdd}",
-            "vin in 0 0",
-            f"xn out in 0 0 {nmodel} w={nw} l={nl} ng=1 m=1",
-            f"xp out in vdd vdd {pmodel} w={pw} l={pl} ng=1 m=1",
-            ".control",
-            f"dc vin 0 {vdd} 0.0005",
-            "let difference = v(out) - v(in)",
-            "meas dc crossing when difference=0",
-            'echo "switching = $&crossing"',
-            ".endc",
-            ".end",
-        ]) + "\n")
-        result = run(["ngspice", "-b", "run.sp"], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"))
-        found = SWITCHING.findall(result.stdout)
-        assert result.returncode == 0 and len(found) == 1, f"{cell} {node} {corner}: {result.stdout[-1000:]}"
-        return float(found[0])
+        cell, node, corner, nmos, pmos = job
+        return switching_point(kit, folder, f"{cell} {node}", corner, nmos, pmos)
 
     folders = [tmp_path_factory.mktemp("switching_" + "_".join(job[:3])) for job in jobs]
     with ThreadPoolExecutor(min(len(jobs), len(os.sched_getaffinity(0)))) as pool:
@@ -209,6 +224,23 @@ def test_table_without_added_rows_is_noticed():
 def test_missing_device_is_refused():
     with pytest.raises(AssertionError):
         schematic(".SUBCKT x A\nMN1 a b c d sg13_lv_nmos w=1u l=1u\n.ENDS\n", "x", without="MN9")
+
+
+@pytest.mark.parametrize("without", ["MP1", "MN1"])
+def test_bench_subcircuit_keeps_its_x_lines(without):
+    text = (".SUBCKT x A B\n"
+            "XMP1 a b c d sg13_lv_pmos w=1u l=1u\n"
+            "XMN1 a b c d sg13_lv_nmos w=2u l=1u\n"
+            "* XMN2 in a comment\n"
+            ".ENDS x\n")
+    kept = {"MP1": "XMN1 a b c d sg13_lv_nmos w=2u l=1u", "MN1": "XMP1 a b c d sg13_lv_pmos w=1u l=1u"}
+    assert schematic(text, "y", without=without).splitlines() == [
+        ".subckt y A B CI S CO VDD VSS", kept[without], ".ends y"]
+
+
+def test_missing_bench_device_is_refused():
+    with pytest.raises(AssertionError):
+        schematic(".SUBCKT x A\nXMN1 a b c d sg13_lv_nmos w=1u l=1u\n.ENDS x\n", "x", without="XMN1")
 
 
 @pytest.mark.parametrize("case", [case for case in cases() if case[1] is None], ids=lambda c: f"{c[0]}-{c[2]}")
