@@ -6,7 +6,9 @@ alone to reviewers who had no part in it. They worked concrete cases through
 it, several of them in ngspice with the kit's models, and the plan was
 corrected for every case they could show (R1 to R8). A second set of cases
 (S1 to S5) came later from reading the plan and the specification, with
-nothing simulated. The table gives each failing case, its severity, the fix or
+nothing simulated. A third set (T1 to T5) came from short schematic runs on
+the revised plan, and a fourth (U1 to U7) from measuring the first drawn
+slices and from runs of the comparison and array cases on them. The table gives each failing case, its severity, the fix or
 the reason for none, and what covers it. Where the covering part is not built
 yet, it names the issue that will build it and the row in ``signoff/pending``
 where the item waits. Later changes to the architecture go through the same
@@ -184,8 +186,11 @@ kind of review and are added here.
        each. signoff runs it as ``truth_mirror`` at tt and ss on the
        extracted slice, and the row ``truth_mirror_failed_steps`` holds it to
        no failed step. ``tests/test_truth_bench.py`` checks the walk and the
-       bench's measurements on behavioral cells. The multi-input delays come
-       with the comparison bench (pending row ``plan:bench:comparison``).
+       bench's measurements on behavioral cells. The comparison bench
+       (``make compare``, ``doc/comparison.md``) takes the failed steps, core
+       levels and multi-input delays of every drawn slice and the kit
+       reference from all 56 steps, timed from the last input edge, and
+       ``tests/test_compare_reader.py`` reproduces them.
    * - S3
      - No adder slice or array is placed and routed in a block, because the
        routed block contains only the row cells (inverter, buffer, tie, tap
@@ -213,8 +218,11 @@ kind of review and are added here.
      - Delay and spread are measured from the 50% point of the ramp at the
        driving buffer's input, with the same buffer for every slice and for
        the kit reference. The pin-to-output delay is kept as a second figure.
-     - The comparison bench of the characterisation issue. Pending row
-       ``plan:review:S4``.
+     - The comparison bench, ``make compare`` on commit 8d95400: every delay
+       of ``build/results/compare_CORNER.csv`` is timed from the buffer's
+       input, and the pin figures stand beside it (``doc/comparison.md``).
+       ``tests/test_compare.py`` and ``tests/test_compare_reader.py`` check
+       both.
    * - S5
      - CI must end within 60 minutes on 2 cores, where most steps run about
        four times slower, yet the plan set the 8-core limit at 25 minutes
@@ -227,3 +235,130 @@ kind of review and are added here.
        recorded in ``doc/architecture_notes.md``.
      - The step timings printed by ``.ci/run`` and the 2-core run recorded in
        ``doc/architecture_notes.md``.
+   * - T1
+     - The Liberty needs 1,512 transients, and one of a schematic mirror
+       slice with seven loads took 3.4 s to 6.9 s, about 93 CPU-minutes for
+       six slices and more than 60 minutes of CI on 2 cores.
+     - high
+     - CI is budgeted in CPU-minutes. ``ovchar`` measures S and CO in the same
+       runs, takes its time step from a measured comparison against the arcs
+       tolerance, and prints its CPU time.
+     - ``make steps`` and ``doc/liberty.md``, the ovchar benchmark in every CI
+       run and the 2-core timing in ``doc/architecture_notes.md``. The cost of
+       all six slices is still over the budget on the slower machine (pending
+       row ``plan:budget:liberty``).
+   * - T2
+     - An energy window of 1.5 ns leaves out most of a pass-transistor
+       transition: a pass NMOS carrying CI = 1 into a restoring inverter at ss
+       still draws 2.5 uA at 1.5 ns, and 40% of the charge comes after the
+       window.
+     - medium
+     - Energy is integrated over the whole 6 ns hold, less the new state's
+       operating-point power, and the power at the end of each hold is
+       reported beside the operating point.
+     - ``make compare`` on commit 8d95400 (``energy_*`` and
+       ``state_*_end_uw`` in the CSV, the unsettled states in
+       ``doc/comparison.md``). The pass-device energy check in
+       ``tests/test_compare_crosscheck.py`` holds the VDDI share of a
+       transmission gate charging 300 fF to C x V x VDD within 10% (+6.1%).
+   * - T3
+     - A second walk through the 56 pairs enters the same (predecessor, state)
+       pairs, so it repeats the core-level reading and cannot catch a doubled
+       level near a rail.
+     - medium
+     - The core levels are compared with a second reader at the same instants
+       and with one single-step run from the predecessor's DC point on a
+       pass-transistor slice, at a level far from both rails.
+     - ``tests/test_compare_reader.py`` (numpy reader, within 2%) and
+       ``tests/test_compare_crosscheck.py``: the carry node's highest low of
+       ``ov_fa_xnor8_1`` at tt, 0.466 V, agrees with one step from (1,0,1) to
+       (0,1,0) within 10 mV.
+   * - T4
+     - Every slice is 10.08 um by 3.78 um, so a ranking by area is a tie, and
+       the cell table counted devices before the added ones were known.
+     - medium
+     - The comparison gives the device count with the added devices, the gate
+       area and the core width from ``ovgen``, and ranks by gate area.
+     - ``make compare`` on commit 8d95400 and ``ovgen --measure``
+       (``tests/test_measure.py``). The core width is the same 9.09 um for all
+       three slices, so the table adds the device width, which is not.
+   * - T5
+     - An array of a late topology in the routed block would fail the
+       configuration that holds the central cells, and a pending row for the
+       routed item would hide a later row-cell regression.
+     - medium
+     - An array joins the block only in the landing where its own DRC, LVS
+       and LEF items pass.
+     - The arrays issue (pending rows ``plan:arrays`` and
+       ``plan:review:S3``).
+   * - U1
+     - The fewest-devices rule gave ``ov_fa_xnor8_1`` an always-on pull-up of
+       H in place of a keeper with its inverter, and roughly doubled its
+       static power.
+     - medium
+     - Among the fixes that pass all 56 steps with 0.1 x VDD margin, a
+       library cell takes the one with the least static power, then the
+       fewest devices. The slice is judged again once the comparison bench
+       measures it.
+     - ``make compare`` on commit 8d95400 runs both schematics:
+       19.8 uW mean with the pull-up and 10.6 uW with the keeper of
+       ``benches/keeper/fa_xnor8_keeper.cir`` at tt, which
+       ``tests/test_keeper.py`` holds to the truth bench and the margins.
+       The slice is not redrawn yet (pending row ``plan:review:U1``).
+   * - U2
+     - Machines of one kind differ by a factor of about 2.4, and on the
+       slower one the whole library's Liberty would take about 65
+       CPU-minutes.
+     - high
+     - The CPU budget must hold on the slower machine, every issue gives the
+       count and CPU time of its runs, and the Liberty runs get cheaper
+       before the remaining slices land.
+     - The CPU column of ``.ci/run`` and ``doc/architecture_notes.md``.
+       Pending row ``plan:budget:liberty``.
+   * - U3
+     - A Liberty-sum check of an xnor8 chain in OpenSTA differs from the
+       extracted chain by 24%, because OpenSTA carries the operands' slews
+       into every CI and the bench drove the operands through buffers.
+     - high
+     - The array bench drives the operands as the Liberty runs do, and the
+       OpenSTA test disables the arcs from the held operands.
+     - The arrays issue (pending rows ``plan:arrays`` and
+       ``plan:crosscheck:arrays``).
+   * - U4
+     - With every bit of an array in the same side state, bits 1 to 7 come
+       out within 1 ps and the pattern dependence stays hidden.
+     - high
+     - The array bench runs three propagate patterns and a slice's edge and
+       load at both ends.
+     - The arrays issue (pending row ``plan:arrays``).
+   * - U5
+     - One supply-step time cannot land between bits 2 and 5 at every corner.
+     - medium
+     - The step is timed for each corner and edge from that corner's steady
+       run, and the test fails when it lands outside bits 2 to 5.
+     - The arrays issue (pending row ``plan:crosscheck:arrays``).
+   * - U6
+     - An operating point with ideal inputs overstates what a pass-transistor
+       slice draws: ``ov_fa_xor8_1`` entering (1,0,0) at tt would get a
+       negative energy of about -100 fJ.
+     - medium
+     - The operating points are taken on the walk's own circuit with its
+       buffers and VDDI, a negative energy is an error, and each state's
+       end-of-hold power is listed beside its operating point.
+     - ``make compare`` on commit 8d95400: ``ov_fa_xor8_1`` draws 75.6 uW in
+       (1,0,0) at tt with its buffers, and no step has a negative energy.
+       ``tests/test_compare.py`` checks that a negative energy stops
+       ``ovchar compare`` and that the unsettled states are listed, each just
+       past its limit.
+   * - U7
+     - Walks with a 10 ps step and array chains would take 47 to 65
+       CPU-minutes against the 10 budgeted, and a swap of only the rise and
+       fall labels would pass unseen in a table that pools both edges.
+     - medium
+     - The walks use the Liberty runs' solver settings, the swapped-edge fault
+       re-reads the raw files already built, and the table gives each output
+       edge as well as both.
+     - ``ovchar compare`` prints its runs and CPU time in every CI run (12
+       walks and 12 operating points, 161 CPU-seconds on commit 8d95400), and
+       the CI step table in ``doc/architecture_notes.md``. The
+       ``swapped_edges`` fault in ``signoff/ovadder.toml``.

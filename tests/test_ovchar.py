@@ -15,7 +15,8 @@ OVCHAR = REPO / "build" / "bin" / "ovchar"
 LIMITS = REPO / "signoff" / "ovadder.limits.toml"
 BENCHES = REPO / "benches"
 CHAR_OBJECTS = [REPO / "build" / "obj" / "char" / f"{name}.o"
-                for name in ("characterise", "corners", "fill", "liberty", "logic", "pool", "raw", "verilog", "wave")]
+                for name in ("characterise", "corners", "deck", "fill", "liberty", "logic", "pool", "raw", "verilog",
+                             "wave")]
 CHAR_OBJECTS.append(REPO / "build" / "obj" / "output.o")
 
 VDD = 1.2

@@ -9,13 +9,15 @@ The layout is drawn by our own C++17 generator, `ovgen`, from the numbers in `te
 On a fresh machine of the project's kind, as root, from the repository's root:
 
 ```
-.ci/setup && make         # builds every cell, its Liberty and Verilog and the routed block into build/, and runs sign-off
-.ci/setup && make test    # builds ovgen and ovchar, extracts the cells, builds the routed block and runs the tests
+.ci/setup && make         # builds every cell, its Liberty and Verilog, the comparison and the routed block into build/, and runs sign-off
+.ci/setup && make test    # builds ovgen and ovchar, extracts the cells, runs the comparison, builds the routed block and runs the tests
 ```
 
-`.ci/setup` installs the compiler, the Boost headers and Python's venv from Debian, and pytest, gdstk, numpy and klayout from PyPI into `.venv` (`requirements.txt`). CI runs `.ci/run`, which does both and prints each step's time. `make test` first extracts the drawn cells with `signoff extract`, because some tests simulate those netlists, and builds the routed block, whose taps a test measures. The block needs the Liberty, so on a fresh machine `make test` also runs `make lib`.
+`.ci/setup` installs the compiler, the Boost headers and Python's venv from Debian, and pytest, gdstk, numpy and klayout from PyPI into `.venv` (`requirements.txt`). CI runs `.ci/run`, which does both and prints each step's time. `make test` first extracts the drawn cells and the kit's buffer, XOR and mux cells with `signoff extract`, because some tests simulate those netlists. It also runs the comparison bench, whose raw files the cross-checks read again, and builds the routed block, whose taps a test measures. The block needs the Liberty, so on a fresh machine `make test` also runs `make lib`.
 
 `make lib` characterises every drawn cell with `ovchar` at the tt and ss corners of the limits file, and prints the CPU and wall time of each corner. It runs one ngspice a core and takes 13 to 14 CPU-minutes. `doc/liberty.md` describes the library.
+
+`make compare` runs the comparison bench: every drawn slice, a kit reference of two `sg13g2_xor2_1` and one `sg13g2_mux2_1`, and two schematics of the xnor8 slice, on the 56-pair walk with the kit's buffers driving the inputs, at tt and ss. It writes `build/results/compare_tt.csv` and `compare_ss.csv`, prints the CPU time of its 24 runs and a ranking that gates nothing, and takes about 3 CPU-minutes. `doc/comparison.md` gives the tables and the ranking. `make reread` reads the walks already run again with a new `ovchar`.
 
 `make block` places and routes `ov_front`, a small block of every row cell in `block/`, with OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform, and leaves `build/block/6_final.odb` and `6_final.gds`. It takes about 1.5 CPU-minutes. `block/README.md` lists the flow settings that a design needs to use ovadder's row cells, and `doc/block.md` reports the block.
 
@@ -46,15 +48,16 @@ Row cells are CLASS CORE on the site `ovSite` (0.48 um by 3.78 um) and carry no 
 | Path | Content |
 |---|---|
 | `template/slice.h` | template numbers |
-| `src/` | `ovgen`: geometry core, GDSII and LEF writers, devices, one file per cell |
-| `char/` | `ovchar`: bench decks from their templates, Liberty from ngspice runs, Verilog from Liberty |
+| `src/` | `ovgen`: geometry core, GDSII and LEF writers, devices, one file per cell, and the core and device widths of `ovgen --measure` |
+| `char/` | `ovchar`: bench decks from their templates, Liberty from ngspice runs, Verilog from Liberty, the comparison bench |
 | `benches/` | deck templates, and the decks that `ovchar` writes from them |
+| `benches/compare.designs` | the designs of the comparison bench, with `kit_fa_ref.cir` (the kit reference) and `keeper/` (the xnor8 slice with a keeper, schematic only) |
 | `benches/published/` | the published 8T cores as schematic-only subcircuits and their truth benches, `doc/published_8t.md` |
 | `cdl/` | schematics, written by hand |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty (tt and ss) and Verilog views, refreshed by `make views` |
 | `block/` | the routed block: flow configuration, netlist source, constraints, tap and report scripts |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | pytest tests, with our own inputs in `tests/cases/` |
-| `doc/` | architecture notes, design review, one note for each adder slice, the buffer and tie cells, the library's Liberty, the routed block |
+| `doc/` | architecture notes, design review, one note for each adder slice, the buffer and tie cells, the library's Liberty, the comparison of the slices, the routed block |
 
 Everything that `make` writes goes to `build/`, and `make views` copies the LEF, Liberty and Verilog views and the generated decks into the committed folders, where signoff's `[[rebuilt]]` entries compare them with the fresh build. GDS files and extracted netlists are never committed.
