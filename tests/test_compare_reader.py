@@ -1,7 +1,5 @@
 """ovchar compare's tables against a second reader of the same raw files."""
-import os
 import shutil
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,9 +7,7 @@ import pytest
 import compare_reader as reader
 from compare_reader import STEP, Paths, ReadError
 
-# OVADDER_COMPARE_DESIGNS can name a shorter designs list while a design's runs are still missing
-DESIGNS = Path(os.environ.get("OVADDER_COMPARE_DESIGNS", reader.DESIGNS))
-DESIGN_LIST = reader.read_designs(DESIGNS)
+DESIGN_LIST = reader.read_designs(reader.DESIGNS)
 FIGURES = reader.figure_names()
 ENTRIES = [(corner, design.name, figure) for corner in reader.CORNERS for design in DESIGN_LIST for figure in FIGURES]
 
@@ -74,7 +70,7 @@ def test_table_holds_exactly_the_listed_designs(results, corner):
     given = list(results.table(corner))
     extra = [name for name in given if name not in listed]
     missing = [name for name in listed if name not in given]
-    assert not extra and not missing, f"{corner}: csv has designs {extra} not in {DESIGNS} and lacks {missing}"
+    assert not extra and not missing, f"{corner}: csv has designs {extra} not in {reader.DESIGNS} and lacks {missing}"
 
 
 # comparison limits, on copies of the tt table
