@@ -272,9 +272,8 @@ std::vector<Figure> row(const Settings& settings, const std::string& name, const
                       deck::spiceinit(settings.kit));
         std::vector<pool::Job> jobs{{run.folder, ""}};
         double before = pool::children_cpu_seconds();
-        pool::run(jobs, 1);
+        pool::run_all(jobs, 1);
         cpu_seconds = pool::children_cpu_seconds() - before;
-        if (!jobs[0].failure.empty()) throw Error((run.folder / "run.log").string() + ": " + jobs[0].failure);
     }
     std::vector<Figure> figures;
     Reading reading = read_run(settings, cell, run);
@@ -342,11 +341,7 @@ liberty::Library library(const Settings& settings, const std::vector<std::string
         plans.push_back(plan);
     }
 
-    if (!settings.reuse) {
-        pool::run(jobs, settings.workers);
-        for (const auto& job : jobs)
-            if (!job.failure.empty()) throw Error((job.folder / "run.log").string() + ": " + job.failure);
-    }
+    if (!settings.reuse) pool::run_all(jobs, settings.workers);
     double cpu = pool::children_cpu_seconds() - cpu_before;
     double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
 

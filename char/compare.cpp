@@ -328,11 +328,7 @@ std::map<std::string, std::vector<Row>> run(const Settings& settings, const std:
             }
         }
     }
-    if (!settings.reuse) {
-        pool::run(jobs, settings.workers);
-        for (const auto& job : jobs)
-            if (!job.failure.empty()) throw Error((job.folder / "run.log").string() + ": " + job.failure);
-    }
+    if (!settings.reuse) pool::run_all(jobs, settings.workers);
     double cpu = pool::children_cpu_seconds() - cpu_before;
     double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
 

@@ -156,6 +156,13 @@ int cores() {
     return std::max(1u, std::thread::hardware_concurrency());
 }
 
+// --reuse, and --jobs or else one worker a core
+void run_options(const std::map<std::string, std::string>& found, bool& reuse, int& workers) {
+    reuse = found.count("--reuse") > 0;
+    workers = found.count("--jobs") ? static_cast<int>(positive(found.at("--jobs"), "--jobs")) : cores();
+    if (workers < 1) workers = 1;
+}
+
 std::vector<std::string> split(const std::string& text) {
     std::vector<std::string> items;
     std::string item;
@@ -203,10 +210,7 @@ int liberty_file(const std::vector<std::string>& args) {
     characterise::Settings settings = common_settings(found);
     settings.lef = required(found, "--lef");
     settings.work = required(found, "--work");
-    settings.reuse = found.count("--reuse") > 0;
-    settings.workers = cores();
-    if (found.count("--jobs")) settings.workers = static_cast<int>(positive(found["--jobs"], "--jobs"));
-    if (settings.workers < 1) settings.workers = 1;
+    run_options(found, settings.reuse, settings.workers);
     auto cells = split(required(found, "--cells"));
 
     liberty::Library library;
@@ -323,10 +327,7 @@ int comparison(const std::vector<std::string>& args) {
     settings.widths = required(found, "--widths");
     settings.benches = required(found, "--benches");
     settings.work = required(found, "--work");
-    settings.reuse = found.count("--reuse") > 0;
-    settings.workers = cores();
-    if (found.count("--jobs")) settings.workers = static_cast<int>(positive(found["--jobs"], "--jobs"));
-    if (settings.workers < 1) settings.workers = 1;
+    run_options(found, settings.reuse, settings.workers);
 
     output::Files files;
     std::error_code made;

@@ -65,6 +65,12 @@ void run(std::vector<Job>& jobs, int workers) {
     for (auto& thread : threads) thread.join();
 }
 
+void run_all(std::vector<Job>& jobs, int workers) {
+    run(jobs, workers);
+    for (const auto& job : jobs)
+        if (!job.failure.empty()) throw Error((job.folder / "run.log").string() + ": " + job.failure);
+}
+
 double children_cpu_seconds() {
     rusage usage{};
     getrusage(RUSAGE_CHILDREN, &usage);

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <filesystem>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -15,6 +16,13 @@ struct Job {
 // Runs `ngspice -b run.sp -o run.log` in each job's folder, `workers` at a time, and waits for all.
 // The environment gets PDK=ihp-sg13g2, which the kit's start-up file needs.
 void run(std::vector<Job>& jobs, int workers);
+
+struct Error : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// run, then throws Error naming the log of the first job whose ngspice failed
+void run_all(std::vector<Job>& jobs, int workers);
 
 // CPU seconds that ended child processes have used so far, user and system
 double children_cpu_seconds();

@@ -262,11 +262,14 @@ def test_cell_fails_without_an_added_device(truth_runs, case):
                          ids=lambda c: "-".join(c))
 def test_core_node_settles_clear_of_its_switching_point(truth_runs, switching_points, case):
     cell, node, corner = case
-    result = truth_runs[(cell, None, corner)]
+    check_core_node(f"{cell} {node} {corner}", truth_runs[(cell, None, corner)], node, CORE_NODES[cell][node][0],
+                    switching_points[case], CORNERS[corner][2])
+
+
+def check_core_node(title, result, node, wanted, switching, vdd):
+    """A bare node's worst levels in a truth run keep 0.1 x VDD from its inverter's switching point."""
     assert result.returncode == 0, result.stderr[-2000:]
-    low, high = worst_levels(result.stdout, node, CORE_NODES[cell][node][0])
-    switching = switching_points[case]
-    vdd = CORNERS[corner][2]
+    low, high = worst_levels(result.stdout, node, wanted)
 
     # the bench reads the same two nodes on its own, so both readings must agree
     if node in BENCH_FIGURES:
@@ -274,7 +277,7 @@ def test_core_node_settles_clear_of_its_switching_point(truth_runs, switching_po
         names = BENCH_FIGURES[node]
         assert float(figures[names[0]]) == pytest.approx(low, abs=1e-5)
         assert float(figures[names[1]]) == pytest.approx(high, abs=1e-5)
-    print(f"{cell} {node} {corner}: low {low:.4f} V, high {high:.4f} V, switching {switching:.4f} V, "
+    print(f"{title}: low {low:.4f} V, high {high:.4f} V, switching {switching:.4f} V, "
           f"margin {margin(low, high, switching, vdd):.3f} VDD")
     assert clear(low, high, switching, vdd)
 

@@ -5,8 +5,8 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from conftest import REPO
-from test_8t_cells import (BENCH_FIGURE, BENCH_FIGURES, CORE_NODES, CORNERS, clear, device_size, failed_steps,
-                           margin, schematic, switching_point, truth_run, worst_levels)
+from test_8t_cells import (CORE_NODES, CORNERS, check_core_node, device_size, failed_steps, schematic,
+                           switching_point, truth_run)
 from test_published_decks import PORTS, device_table, parse_subcircuit
 from test_truth_bench import kit, ovchar  # noqa: F401 (fixtures)
 
@@ -120,16 +120,5 @@ def test_keeper_pmos_is_needed(runs, corner):
 @pytest.mark.parametrize("node", NODES)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_core_node_settles_clear_of_its_switching_point(runs, node, corner):
-    result = runs[("keeper", corner)]
-    assert result.returncode == 0, result.stderr[-2000:]
-    low, high = worst_levels(result.stdout, node, NODES[node][0])
-    switching = runs[(node, corner)]
-    vdd = CORNERS[corner][2]
-
-    figures = dict(BENCH_FIGURE.findall(result.stdout))
-    names = BENCH_FIGURES[node]
-    assert float(figures[names[0]]) == pytest.approx(low, abs=1e-5)
-    assert float(figures[names[1]]) == pytest.approx(high, abs=1e-5)
-    print(f"{CELL} {node} {corner}: low {low:.4f} V, high {high:.4f} V, switching {switching:.4f} V, "
-          f"margin {margin(low, high, switching, vdd):.3f} VDD")
-    assert clear(low, high, switching, vdd)
+    check_core_node(f"{CELL} {node} {corner}", runs[("keeper", corner)], node, NODES[node][0],
+                    runs[(node, corner)], CORNERS[corner][2])
