@@ -4,7 +4,6 @@
 #include <sched.h>
 #include <cstdio>
 #include <filesystem>
-#include <fstream>
 #include <map>
 #include <sstream>
 #include <stdexcept>
@@ -17,6 +16,7 @@
 #include "characterise.h"
 #include "compare.h"
 #include "corners.h"
+#include "deck.h"
 #include "fill.h"
 #include "liberty.h"
 #include "truth.h"
@@ -46,14 +46,6 @@ const std::vector<double> kit_loads{0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0
 struct Failure : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
-
-std::string read(const fs::path& path) {
-    std::ifstream file(path, std::ios::binary);
-    if (!file) throw Failure("cannot read " + path.string());
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
 
 // whether a netlist has a .subckt line for the cell, in either case
 bool defines(const std::string& netlist, const std::string& cell) {
@@ -94,18 +86,18 @@ int truth_deck(const std::vector<std::string>& args) {
 
     // a schematic-only circuit goes into the deck itself; a library cell comes from signoff
     if (!netlist.empty()) {
-        bench.netlist = read(netlist);
+        bench.netlist = deck::read_text(netlist);
         if (!defines(bench.netlist, bench.cell)) throw Failure(netlist + " defines no subcircuit " + bench.cell);
     }
 
-    std::string deck;
+    std::string text;
     try {
-        deck = fill::apply(read(template_file), truth::values(bench));
+        text = fill::apply(deck::read_text(template_file), truth::values(bench));
     } catch (const std::runtime_error& error) {
         throw Failure(template_file + ": " + error.what());
     }
     output::Files files;
-    files.add(out, deck);
+    files.add(out, text);
     files.commit();
     return 0;
 }
@@ -249,7 +241,7 @@ int verilog_files(const std::vector<std::string>& args) {
     double load = positive(found.count("--load") ? found["--load"] : "0.0234", "--load") * 1e-12;
     std::map<std::string, std::string> modules;
     try {
-        modules = verilog::modules(liberty::read(read(source)), slew, load, source);
+        modules = verilog::modules(liberty::read(deck::read_text(source)), slew, load, source);
     } catch (const liberty::Error& error) {
         throw Failure(source + ": " + error.what());
     }
@@ -335,7 +327,7 @@ int comparison(const std::vector<std::string>& args) {
     if (made) throw Failure("cannot create " + required(found, "--out") + ": " + made.message());
     try {
         std::string designs_file = required(found, "--designs");
-        auto designs = compare::parse_designs(read(designs_file), designs_file);
+        auto designs = compare::parse_designs(deck::read_text(designs_file), designs_file);
         auto rows = compare::run(settings, designs);
         for (const auto& corner : settings.corners) {
             files.add(fs::path(required(found, "--out")) / ("compare_" + corner.name + ".csv"),
@@ -375,6 +367,9 @@ int main(int argc, char** argv) {
         }
         throw Failure("unknown command '" + command + "'; " + usage);
     } catch (const Failure& failure) {
+        std::fprintf(stderr, "ovchar: %s\n", failure.what());
+        return 2;
+    } catch (const deck::Error& failure) {
         std::fprintf(stderr, "ovchar: %s\n", failure.what());
         return 2;
     } catch (const corners::Error& failure) {
