@@ -57,16 +57,18 @@ CI must end within 60 minutes on a machine that may have only 2 cores, and machi
 
 | Step | Plan, CPU-minutes | 8 cores, wall | 8 cores, CPU | 2 cores, wall | 2 cores, CPU |
 |---|---|---|---|---|---|
-| Set-up (apt, venv) | 2, with the build | 18 s | 18 s | 19 s | 18 s |
-| Build of all cells and bench decks | | 18 s | 88 s | 43 s | 84 s |
-| signoff extract of the logic cells | 2 | 3 s | 6 s | 3 s | 5 s |
-| Liberty, two corners | 40 | 218 s | 1694 s | 851 s | 1698 s |
-| Routed block | 6 | 67 s | 86 s | 74 s | 84 s |
-| Tests | 5 | 89 s | 418 s | 209 s | 392 s |
-| signoff run with its fault | 35 | 90 s | 572 s | 259 s | 501 s |
-| Comparison and array benches | 10 | not built yet | | not built yet | |
-| Total | 100 | 503 s | 2882 s (48.0 min) | 1458 s | 2782 s (46.4 min) |
+| Set-up (apt, venv) | 2, with the build | 19 s | 19 s | 20 s | 19 s |
+| Build of all cells and bench decks | | 20 s | 116 s | 63 s | 125 s |
+| signoff extract of the logic cells and three kit cells | 2 | 3 s | 9 s | 5 s | 8 s |
+| Liberty, two corners | 40 | 249 s | 1958 s | 1026 s | 2047 s |
+| Routed block | 6 | 72 s | 92 s | 76 s | 86 s |
+| Comparison bench | 10, with the arrays | 28 s | 172 s | 72 s | 141 s |
+| Tests | 5 | 171 s | 592 s | 259 s | 460 s |
+| signoff run with its two faults | 35 | 110 s | 594 s | 291 s | 552 s |
+| Total | 100 | 672 s | 3552 s (59.2 min) | 1812 s | 3438 s (57.3 min) |
 
-The 8-core columns come from `.ci/run` on a clean clone of main at commit 35de231, and the 2-core columns from one at commit ce912c5 restricted with `taskset -c 0,1`, which `nproc`, `ovchar` and the flow's thread count honour. The two commits build the same cells, Liberty and block. Both ran on 2026-12-20 with an empty HOME on the same machine, with nothing else running. That machine is the slower kind: its Liberty step took 1694 CPU-seconds where the run of fc32b42 took 851 s for 263 of the 272 runs. A later run of `.ci/run` on the same machine at commit 6fc7a63, with the same runs, took 2080 CPU-seconds for Liberty and 54.3 CPU-minutes in all, so a step's CPU time can vary by a fifth from run to run.
+The 8-core columns come from `.ci/run` on a clean clone of main at commit 03ab199, and the 2-core columns from one at commit c455bd6 restricted with `taskset -c 0,1`, which `nproc`, `ovchar` and the flow's thread count honour. The two commits differ only in one test file. Both ran on 2026-12-20 with an empty HOME on the same machine, the 2-core run beside other work on the remaining cores. That machine is the slower kind: its Liberty step took 1958 and 2047 CPU-seconds where the run of fc32b42 took 851 s for 263 of the 272 runs. Earlier runs of `.ci/run` on the same machine, at commits 35de231 and 6fc7a63 before the comparison bench, took 1694 and 2080 CPU-seconds for the same Liberty, 48.0 and 54.3 CPU-minutes in all, so a step's CPU time can vary by a fifth from run to run.
 
-The Liberty covers `ov_inv_1`, `ov_buf_1`, `ov_tie_1`, the three drawn slices and the three physical cells. The routed block is `make block` with its yosys netlist and the whole flow, which runs mostly on one core. The test step includes `tests/test_ovchar.py`, which characterises a small inverter of its own, `tests/test_history.py`, which simulates the extracted xor8 slice three times, and `tests/test_block.py`, which reads the routed block and builds small databases in OpenROAD. It takes 7 CPU-minutes against the 5 planned. The sign-off step covers `signoff/ovadder.toml` alone, now with the routed check. Later issues must measure again as each step is added.
+The comparison bench is 12 walks of 342 ns and 12 DC runs, for six designs at two corners. A walk of the extracted xnor8 slice takes 8 s of CPU with the Liberty runs' solver settings (8504 points), and the whole step 141 to 172 CPU-seconds, a quarter of the 10 CPU-minutes that the plan gives it together with the arrays. The sign-off step now also runs the `swapped_edges` fault, which re-reads those walks with a rebuilt `ovchar` and the numpy reader in 34 s, and adds no walk.
+
+The Liberty covers `ov_inv_1`, `ov_buf_1`, `ov_tie_1`, the three drawn slices and the three physical cells. The routed block is `make block` with its yosys netlist and the whole flow, which runs mostly on one core. The test step includes `tests/test_ovchar.py`, which characterises a small inverter of its own, `tests/test_history.py`, which simulates the extracted xor8 slice three times, `tests/test_8t_cells.py` and `tests/test_keeper.py`, which run 17 truth benches on schematics, `tests/test_compare_crosscheck.py`, which runs two small designs through `ovchar compare`, and `tests/test_block.py`, which reads the routed block and builds small databases in OpenROAD. Most of it is the truth benches of `tests/test_8t_cells.py`. It takes 7.7 to 9.9 CPU-minutes against the 5 planned (pending row `plan:budget:tests`). The sign-off step covers `signoff/ovadder.toml` alone, now with the routed check. Later issues must measure again as each step is added.

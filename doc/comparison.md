@@ -140,7 +140,7 @@ The fault `swapped_edges` (`tests/faults/swapped_edges.patch`) files every risin
 
 | Figures | Run |
 |---|---|
-| both tables, the ranking and the schematics' static power | `make compare` on commit 8d95400, 12 walks and 12 operating-point runs at tt and ss, 161 CPU-seconds and 27 s on 8 cores |
+| both tables, the ranking and the schematics' static power | `make compare` on commit 8d95400, 12 walks and 12 operating-point runs at tt and ss, 161 CPU-seconds and 27 s on 8 cores; the CI runs at 03ab199 and c455bd6 wrote the same CSV files, byte for byte, in 172 and 141 CPU-seconds |
 | cross-check figures | `tests/test_compare_crosscheck.py` on commit 8d95400 |
 | keeper sizes | a sweep of the three added devices from 0.15 um to 0.3 um wide and 0.13 um to 1 um long (the inverter's PMOS up to 2 um), DC operating points at tt, outside the repository; the mean moved by less than 0.3 nW |
 | gate current at (0,0,0) | a side run of the mirror slice with ideal inputs at tt, outside the repository |
