@@ -130,9 +130,12 @@ The keeper would halve the static power, 0.53 times the pull-up's at both corner
 | energy where a pass device charges a node from an input, VDDI share against C x V x VDD, within 10% | `tests/test_compare_crosscheck.py` | 464 fJ against 438 fJ for a transmission gate onto 300 fF, +6.1% |
 | static power of `ov_fa_mirror_1` against a hand sum of its off devices' currents from single-device operating points, within a factor of 1.5 | `tests/test_compare_crosscheck.py` | missed in 5 of 8 states: 231 pW to 387 pW against 156 pW to 201 pW, up to 2.44 times in (0,0,0); kept as an expected failure, pending row `plan:crosscheck:static_power` |
 | the carry node's highest low of `ov_fa_xnor8_1` against one step from the predecessor's DC point, within 10 mV | `tests/test_compare_crosscheck.py` | 0.465946 V from step 32, (1,0,1) to (0,1,0), in both |
+| delays of `ov_fa_mirror_1` from the pin against its own Liberty tables at each step's side state, the pin's slew and 4 fF, within 15% | `tests/test_compare_liberty.py` | the walk is 2.6% to 11.3% slower at both corners, 6% in the median; worst CO rising with B, 138 ps against 124 ps at tt |
 | the measurement on synthetic walks with known delays, pulses, charges and levels | `tests/test_compare.py` | passes |
 
 The hand sum of the mirror's static power leaves out the gate current of the devices that are on. In a side run at (0,0,0) with ideal inputs, 144 pA of the slice's 317 pA left through its input pins. Nearly half of the mirror's static current is therefore gate current, which a sum of off currents does not count, so the check's factor of 1.5 does not hold. The remaining 173 pA to VSS is 1.33 times the hand sum for that state.
+
+The Liberty runs drive the switching input with a straight ramp and hold the others at ideal levels. The walk's pins come from the kit's buffer, whose edge is not a straight ramp, and no run has separated that from other causes of the mirror's few percent. The pass-transistor slices are not held to their tables, because there the difference is the driver loading that the bench is built to show: their S delays from the pin lie up to 83% (xor8) and 76% (xnor8) above the tables at tt.
 
 The fault `swapped_edges` (`tests/faults/swapped_edges.patch`) files every rising-output delay under fall and every falling one under rise in `compare::measure`. Its `[[fault]]` entry in `signoff/ovadder.toml` remakes `ovchar`, reads the walks already run with `make reread`, and runs the numpy reader, which then fails on every edge figure.
 
