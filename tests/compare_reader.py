@@ -9,7 +9,6 @@ from pathlib import Path
 
 import numpy as np
 
-from test_history import read_raw
 
 REPO = Path(__file__).resolve().parent.parent
 DESIGNS = REPO / "benches" / "compare.designs"
@@ -129,6 +128,44 @@ def read_walk(binary=OVCHAR):
     if len(walk) != WALK_LENGTH or walk[0] != 0 or walk[-1] != 0 or pairs != every_pair:
         raise ReadError(f"ovchar walk is not the 57-state walk over every ordered pair: {walk}")
     return walk
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file with one real plot, by lower-case name."""
+    data = Path(path).read_bytes()
+    if not data.startswith(b"Title:"):
+        raise ValueError(f"{path}: not an ngspice raw file")
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: no binary section")
+    names, header, listing = [], {}, False
+    for line in data[:marker].decode().splitlines():
+        if listing:
+            words = line.split()
+            if len(words) < 3 or words[0] != str(len(names)):
+                raise ValueError(f"{path}: variable line not understood: {line!r}")
+            names.append(words[1].lower())
+            continue
+        key, colon, value = line.partition(":")
+        if not colon:
+            raise ValueError(f"{path}: header line not understood: {line!r}")
+        header[key] = value.strip()
+        listing = key == "Variables"
+    if header.get("Flags") != "real":
+        raise ValueError(f"{path}: only real plots are read")
+    count, points = int(header.get("No. Variables", "0")), int(header.get("No. Points", "0"))
+    if count < 1 or points < 1 or len(names) != count or len(set(names)) != count:
+        raise ValueError(f"{path}: {len(names)} variables listed for {count}, {points} points")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise ValueError(f"{path}: {len(body)} bytes of data for {count} x {points} values")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: a value that is not finite")
+    plot = {name: values[:, column].copy() for column, name in enumerate(names)}
+    if "time" in plot and np.any(np.diff(plot["time"]) <= 0):
+        raise ValueError(f"{path}: time does not increase")
+    return plot
 
 
 def load_raw(path, names):

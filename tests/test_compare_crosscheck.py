@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from compare_reader import ReadError, read_csv, read_raw
 from conftest import CASES, REPO, run
 
 OVCHAR = REPO / "build" / "bin" / "ovchar"
@@ -132,76 +133,20 @@ def core_lows(time, volts, states, output, inverted):
 
 
 # files
-def read_raw(path):
-    """Vectors of an ngspice binary raw file with one real plot, by lower-case name."""
-    data = Path(path).read_bytes()
-    if not data.startswith(b"Title:"):
-        raise ValueError(f"{path}: not an ngspice raw file")
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise ValueError(f"{path}: no binary section")
-    names, header, listing = [], {}, False
-    for line in data[:marker].decode().splitlines():
-        if listing:
-            words = line.split()
-            if len(words) < 3 or words[0] != str(len(names)):
-                raise ValueError(f"{path}: variable line not understood: {line!r}")
-            names.append(words[1].lower())
-            continue
-        key, colon, value = line.partition(":")
-        if not colon:
-            raise ValueError(f"{path}: header line not understood: {line!r}")
-        header[key] = value.strip()
-        listing = key == "Variables"
-    if header.get("Flags") != "real":
-        raise ValueError(f"{path}: only real plots are read")
-    count, points = int(header.get("No. Variables", "0")), int(header.get("No. Points", "0"))
-    if count < 1 or points < 1 or len(names) != count or len(set(names)) != count:
-        raise ValueError(f"{path}: {len(names)} variables listed for {count}, {points} points")
-    body = data[marker + len(b"Binary:\n"):]
-    if len(body) != 8 * count * points:
-        raise ValueError(f"{path}: {len(body)} bytes of data for {count} x {points} values")
-    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
-    if not np.all(np.isfinite(values)):
-        raise ValueError(f"{path}: a value that is not finite")
-    plot = {name: values[:, column].copy() for column, name in enumerate(names)}
-    if "time" in plot and np.any(np.diff(plot["time"]) <= 0):
-        raise ValueError(f"{path}: time does not increase")
-    return plot
-
-
 def vector(plot, name):
     if name not in plot:
         raise ValueError(f"no vector {name} in the raw file")
     return plot[name]
 
 
-def read_figures(path):
-    """The design,figure,value rows of a compare CSV, values kept as text."""
-    table, header = {}, False
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line or line.startswith("#"):
-            continue
-        if line == "design,figure,value" and not header:
-            header = True
-            continue
-        fields = line.split(",")
-        if not header or len(fields) != 3 or not all(fields):
-            raise ValueError(f"{path}:{number}: not a figure row: {line!r}")
-        if (fields[0], fields[1]) in table:
-            raise ValueError(f"{path}:{number}: {fields[0]} {fields[1]} given twice")
-        table[fields[0], fields[1]] = fields[2]
-    if not table:
-        raise ValueError(f"{path} holds no figure")
-    return table
-
-
 def figure(table, design, name):
-    if (design, name) not in table:
+    """A number of a table that compare_reader.read_csv gives."""
+    text = table.get(design, {}).get(name)
+    if text is None:
         raise ValueError(f"no figure {name} for {design}")
-    value = float(table[design, name]) if re.fullmatch(r"-?[0-9.]+(e[-+]?[0-9]+)?", table[design, name]) else None
+    value = float(text) if re.fullmatch(r"-?[0-9.]+(e[-+]?[0-9]+)?", text) else None
     if value is None or not math.isfinite(value):
-        raise ValueError(f"{design} {name} is {table[design, name]!r}, not a number")
+        raise ValueError(f"{design} {name} is {text!r}, not a number")
     return value
 
 
@@ -396,7 +341,7 @@ def compare_designs(folder, kit, designs=DESIGNS):
     result = run(command, cwd=REPO)
     if result.returncode != 0:
         raise ValueError(f"ovchar compare exited with {result.returncode}: {result.stderr.strip()}")
-    return read_figures(out / f"compare_{CORNER}.csv"), folder / "work" / CORNER
+    return read_csv(out / f"compare_{CORNER}.csv"), folder / "work" / CORNER
 
 
 def leakage_deck(singles, kit, settings):
@@ -657,7 +602,7 @@ FIGURES = "# compare_tt.csv\ndesign,figure,value\nx,energy_max_fj,12.5\nx,core_s
 def test_figures_are_read(tmp_path):
     path = tmp_path / "compare_tt.csv"
     path.write_text(FIGURES)
-    assert figure(read_figures(path), "x", "energy_max_fj") == 12.5
+    assert figure(read_csv(path), "x", "energy_max_fj") == 12.5
 
 
 @pytest.mark.parametrize("design, name", [("x", "core_s_low_max_v"), ("x", "energy_mean_fj"), ("y", "energy_max_fj")])
@@ -665,7 +610,7 @@ def test_missing_or_worded_figure_is_refused(tmp_path, design, name):
     path = tmp_path / "compare_tt.csv"
     path.write_text(FIGURES)
     with pytest.raises(ValueError):
-        figure(read_figures(path), design, name)
+        figure(read_csv(path), design, name)
 
 
 @pytest.mark.parametrize("text", [FIGURES + "x,energy_max_fj,13\n", FIGURES + "x,static\n",
@@ -673,8 +618,8 @@ def test_missing_or_worded_figure_is_refused(tmp_path, design, name):
 def test_garbled_figures_are_refused(tmp_path, text):
     path = tmp_path / "compare_tt.csv"
     path.write_text(text)
-    with pytest.raises(ValueError):
-        read_figures(path)
+    with pytest.raises(ReadError):
+        read_csv(path)
 
 
 @pytest.mark.parametrize("text", ["2p", "1.5e-13", "86.39999f", "0.13u"])
@@ -854,7 +799,7 @@ def mirror_static(launched, tt):
 
 def test_mirror_operating_points_match_the_csv(mirror_static):
     _, per_state, supply, inputs = mirror_static
-    table = read_figures(BUILD_CSV)
+    table = read_csv(BUILD_CSV)
     supply_mean = (figure(table, "ov_fa_mirror_1", "static_mean_uw")
                    - figure(table, "ov_fa_mirror_1", "static_vddi_mean_uw")) * 1e-6
     assert np.mean(list(supply.values())) == pytest.approx(supply_mean, rel=1e-4)
@@ -880,7 +825,7 @@ def test_mirror_static_power_within_factor_of_off_currents(mirror_static):
 # 4: xnor8 carry core low against one step from its predecessor's operating point
 def test_xnor8_carry_low_matches_a_single_step(launched):
     step, level, alone = launched["step"].result()
-    reported = figure(read_figures(BUILD_CSV), "ov_fa_xnor8_1", "core_co_low_max_v")
+    reported = figure(read_csv(BUILD_CSV), "ov_fa_xnor8_1", "core_co_low_max_v")
 
     # the CSV keeps 6 digits
     assert level == pytest.approx(reported, rel=1e-5), f"the walk's step {step} gives {level} V"
