@@ -94,10 +94,12 @@ std::vector<Figure> measure(const raw::Plot& walk, const raw::Plot& op, const De
         op_vddi[state] = -vdd * op["i(vddi_" + k + ")"][0];
     }
 
+    const auto& current_vdd = walk["i(vdd)"];
+    const auto& current_vddi = walk["i(vddi)"];
     std::vector<double> power_vdd, power_vddi, power;
     for (size_t j = 0; j < time.size(); ++j) {
-        power_vdd.push_back(-vdd * walk["i(vdd)"][j]);
-        power_vddi.push_back(-vdd * walk["i(vddi)"][j]);
+        power_vdd.push_back(-vdd * current_vdd[j]);
+        power_vddi.push_back(-vdd * current_vddi[j]);
         power.push_back(power_vdd.back() + power_vddi.back());
     }
 
@@ -167,7 +169,7 @@ std::vector<Figure> measure(const raw::Plot& walk, const raw::Plot& op, const De
         energy.push_back(drawn_vdd + drawn_vddi);
         energy_vddi.push_back(drawn_vddi);
 
-        // the entry whose last nanosecond lies furthest from the operating point
+        // the entry whose last 2 ns lie furthest from the operating point
         double settled = mean(time, power, end - 2e-9, end);
         double standing = op_vdd[to] + op_vddi[to];
         if (!entered[to] || std::abs(settled - standing) > std::abs(end_power[to] - standing)) end_power[to] = settled;
