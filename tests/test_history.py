@@ -1,62 +1,85 @@
-"""The xor8 slice's S fall in (A, B, CI) = (0, 0, 1) depends on how that state was reached.
+"""Delays of the 8T slices after a given sequence of input states, against the committed Liberty.
 
-signoff's default-arc item for CI to S times this side state from its DC operating point only,
-while ovchar's tables, like any array, reach it by a transition. The pending row of that item
-rests on the gap measured here.
+The pass-transistor cores hold charge, so an arc's delay depends on how its starting state was
+reached. Each run here starts at the DC point of the first state, enters every further state with
+the Liberty's driver (a straight ramp of slew / 0.6) and holds it 10 ns, as ovchar does. The last
+state change is the arc that is timed.
 """
 import os
 import shutil
-import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-REPO = Path(__file__).resolve().parent.parent
-NETLIST = REPO / "build" / "extracted" / "ov_fa_xor8_1.spice"
-VDD = 1.2
-RAMP = 0.0186e-9 / 0.6
-LOAD = 23.4e-15
+from compare_reader import crossings, read_raw
+from conftest import REPO, run
+from test_liberty_views import parse, values
+
+EXTRACTED = REPO / "build" / "extracted"
+CORNERS = {"tt": ("mos_tt", "res_typ", "cap_typ", 25, 1.2)}
+PINS = ("A", "B", "CI")
+HOLD = 10e-9
+START = 0.1e-9
+SLEW_NS, LOAD_PF = 0.0966, 0.0234
+SLEW = SLEW_NS * 1e-9
+LOAD = LOAD_PF * 1e-12
 
 
-def read_raw(path):
-    data = path.read_bytes()
-    head, marker, body = data.partition(b"Binary:\n")
-    assert marker, f"{path} has no binary section"
-    lines = head.decode().splitlines()
-    count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
-    points = int(next(line for line in lines if line.startswith("No. Points")).split(":")[1])
-    start = lines.index("Variables:") + 1
-    names = [lines[start + k].split()[1] for k in range(count)]
-    assert len(body) == 8 * count * points, f"{path} is cut short"
-    table = np.frombuffer(body, dtype=np.float64).reshape(points, count)
-    return {name: table[:, k] for k, name in enumerate(names)}
+def kit_folder():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    assert shutil.which("ngspice"), "ngspice not found on PATH"
+    return Path(root) / "ihp-sg13g2"
 
 
-def fall_delay(folder, kit, held_ns):
-    """S fall delay after CI falls, from the DC point of (0,0,1) when held_ns is 0, else after
-    CI rose from (0,0,0) and stayed high for held_ns."""
-    if held_ns == 0:
-        edge, ramp = 0.1e-9, f"0 {VDD} 0.1n {VDD} {0.1e-9 + RAMP} 0"
-    else:
-        edge = 0.1e-9 + RAMP + held_ns * 1e-9
-        ramp = f"0 0 0.1n 0 {0.1e-9 + RAMP} {VDD} {edge} {VDD} {edge + RAMP} 0"
+def sum_bit(state):
+    return state[0] ^ state[1] ^ state[2]
+
+
+def carry_bit(state):
+    return (state[0] & state[1]) | (state[2] & (state[0] ^ state[1]))
+
+
+def sequence_delay(folder, cell, states, output, corner="tt", slew=SLEW, load=LOAD, hold=HOLD):
+    """Delay of `output` on the last step of `states`, from the changing input's 50% point to the
+    output's last 50% crossing in its new direction within 10 ns. Every earlier state is held `hold`."""
+    kit = kit_folder()
+    netlist = EXTRACTED / f"{cell}.spice"
+    assert netlist.is_file(), f"{netlist} missing; make extract writes it"
+    mos, res, cap, temperature, vdd = CORNERS[corner]
+    ramp = slew / 0.6
+    edges = [START + k * (ramp + hold) for k in range(len(states) - 1)]
+    stop = edges[-1] + ramp + HOLD
+    changed = [k for k in range(3) if states[-1][k] != states[-2][k]]
+    assert len(changed) == 1, f"the last step of {states} changes {len(changed)} inputs"
+    function = sum_bit if output == "S" else carry_bit
+    new_level = function(states[-1])
+    assert new_level != function(states[-2]), f"{output} does not switch on the last step of {states}"
+
     models = kit / "libs.tech" / "ngspice" / "models"
     deck = [
-        "* xor8 S fall after a history",
-        f".lib {models}/cornerMOSlv.lib mos_tt",
-        ".temp 25",
-        f".include {NETLIST}",
-        f"vdd vdd 0 {VDD}",
-        "va a 0 0",
-        "vb b 0 0",
-        f"vci ci 0 pwl({ramp})",
-        "xdut a b ci s co vdd 0 ov_fa_xor8_1",
-        f"cs s 0 {LOAD}",
-        f"cco co 0 {LOAD}",
+        f"* {cell}: {output} after {states}",
+        f".lib {models}/cornerMOSlv.lib {mos}",
+        f".lib {models}/cornerRES.lib {res}",
+        f".lib {models}/cornerCAP.lib {cap}",
+        f".temp {temperature}",
+        f".include {netlist}",
+        f"vdd vdd 0 {vdd}",
+    ]
+    for k, pin in enumerate(PINS):
+        points = [(0.0, states[0][k])]
+        for step, edge in enumerate(edges):
+            if states[step + 1][k] != states[step][k]:
+                points += [(edge, states[step][k]), (edge + ramp, states[step + 1][k])]
+        deck.append(f"v{pin.lower()} {pin.lower()} 0 pwl(" + " ".join(f"{t:.6g} {level * vdd:g}" for t, level in points) + ")")
+    deck += [
+        f"xdut a b ci s co vdd 0 {cell}",
+        f"cs s 0 {load}",
+        f"cco co 0 {load}",
         ".control",
-        "save v(s)",
-        f"tran 1p {edge + 3e-9} 0 10p",
+        f"save v({output.lower()})",
+        f"tran 1p {stop:.6g} 0 10p",
         "write out.raw",
         ".endc",
         ".end",
@@ -65,29 +88,104 @@ def fall_delay(folder, kit, held_ns):
     shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder)
     with open(folder / ".spiceinit", "a") as init:
         init.write("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                            env=dict(os.environ, PDK="ihp-sg13g2"))
+    result = run(["ngspice", "-b", "run.sp"], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"))
     assert result.returncode == 0, result.stdout[-2000:]
     waves = read_raw(folder / "out.raw")
-    time, volts = waves["time"], waves["v(s)"]
-    after = np.nonzero((time > edge) & (volts <= VDD / 2))[0]
-    assert after.size, "S never falls"
-    k = after[0]
-    crossing = time[k - 1] + (volts[k - 1] - VDD / 2) * (time[k] - time[k - 1]) / (volts[k - 1] - volts[k])
-    return crossing - (edge + RAMP / 2)
+    time, volts = waves["time"], waves[f"v({output.lower()})"]
+    found = crossings(time, volts, vdd / 2, bool(new_level), edges[-1], stop)
+    assert found, f"{output} never crosses 50% after {states}"
+    return found[-1] - (edges[-1] + ramp / 2)
 
+
+# The xor8 slice's S fall in (A, B, CI) = (0, 0, 1) from its DC point and after CI rose from (0, 0, 0)
 
 def test_xor8_fall_is_slower_after_a_transition_than_from_dc(tmp_path):
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    kit = Path(root) / "ihp-sg13g2"
-    assert shutil.which("ngspice"), "ngspice not found on PATH"
-    assert NETLIST.is_file(), f"{NETLIST} missing; make extract writes it"
     delays = {}
     for held in (0, 1, 10):
         folder = tmp_path / f"held{held}"
         folder.mkdir()
-        delays[held] = fall_delay(folder, kit, held)
+        states = [(0, 0, 1), (0, 0, 0)] if held == 0 else [(0, 0, 0), (0, 0, 1), (0, 0, 0)]
+        delays[held] = sequence_delay(folder, "ov_fa_xor8_1", states, "S", slew=0.0186e-9, hold=held * 1e-9)
     assert 0.3e-9 < delays[0] < 0.6e-9, delays
     assert delays[1] > 1.4 * delays[0], delays
     assert delays[10] == pytest.approx(delays[1], rel=0.05), delays
+
+
+# The committed tables against the slowest ways into two arcs' starting states at tt, 0.0966 ns and
+# 23.4 fF: each conditional table and each default arc must lie at or above every way within 5% or 2 ps.
+
+ARCS = {
+    "xnor8 A-CO fall B&!CI": ("ov_fa_xnor8_1", "CO", "A", "B&!CI", "fall"),
+    "xor8 CI-S rise !A&!B": ("ov_fa_xor8_1", "S", "CI", "!A&!B", "rise"),
+}
+WAYS = {
+    "xnor8 A-CO fall B&!CI": {
+        "A rises from DC (0,1,0)": [(0, 1, 0), (1, 1, 0), (0, 1, 0)],
+        "DC (1,1,0)": [(1, 1, 0), (0, 1, 0)],
+        "(1,1,1), CI falls": [(1, 1, 1), (1, 1, 0), (0, 1, 0)],
+        "(0,1,1), A rises, CI falls": [(0, 1, 1), (1, 1, 1), (1, 1, 0), (0, 1, 0)],
+    },
+    "xor8 CI-S rise !A&!B": {
+        "DC (0,0,0)": [(0, 0, 0), (0, 0, 1)],
+        "(0,1,1), B falls, CI falls": [(0, 1, 1), (0, 0, 1), (0, 0, 0), (0, 0, 1)],
+        "(0,1,1), CI falls, B falls": [(0, 1, 1), (0, 1, 0), (0, 0, 0), (0, 0, 1)],
+    },
+}
+ROWS = [(arc, way) for arc in ARCS for way in WAYS[arc]]
+
+# tables that lie below a way now, as the pending row plan:liberty:history lists them
+BELOW = {
+    ("xnor8 A-CO fall B&!CI", "DC (1,1,0)"): (True, False),
+    ("xnor8 A-CO fall B&!CI", "(1,1,1), CI falls"): (True, False),
+    ("xnor8 A-CO fall B&!CI", "(0,1,1), A rises, CI falls"): (True, False),
+    ("xor8 CI-S rise !A&!B", "(0,1,1), B falls, CI falls"): (True,),
+    ("xor8 CI-S rise !A&!B", "(0,1,1), CI falls, B falls"): (True, False),
+}
+
+
+def table_cases():
+    cases = []
+    for row in ROWS:
+        for conditional in (True, False):
+            marks = []
+            if conditional in BELOW.get(row, ()):
+                marks = [pytest.mark.xfail(strict=True, reason="plan:liberty:history")]
+            name = f"{row[0]}: {row[1]}-{'conditional' if conditional else 'default'}"
+            cases.append(pytest.param(row, conditional, marks=marks, id=name))
+    return cases
+
+
+@pytest.fixture(scope="module")
+def way_delays(tmp_path_factory):
+    def simulate(row, folder):
+        arc, way = row
+        cell, output = ARCS[arc][:2]
+        return sequence_delay(folder, cell, WAYS[arc][way], output)
+
+    folders = [tmp_path_factory.mktemp("way") for _ in ROWS]
+    with ThreadPoolExecutor(min(len(ROWS), len(os.sched_getaffinity(0)))) as pool:
+        return dict(zip(ROWS, pool.map(simulate, ROWS, folders)))
+
+
+def table_value(cell_name, output, related, when, edge, conditional):
+    library = parse((REPO / "lib" / "ovadder_tt.lib").read_text())
+    cells = [group for group in library.all("cell") if group.args == [cell_name]]
+    assert len(cells) == 1, f"{cell_name} is in the library {len(cells)} times"
+    pins = [pin for pin in cells[0].all("pin") if pin.args == [output]]
+    assert len(pins) == 1
+    timings = [timing for timing in pins[0].all("timing") if timing.attributes["related_pin"] == related
+               and timing.attributes.get("when") == (when if conditional else None)]
+    assert len(timings) == 1, f"{len(timings)} arcs {related} to {output} with when {when if conditional else None}"
+    table = timings[0].all(f"cell_{edge}")[0]
+    slews = [float(x) for x in table.complex["index_1"][0][0].split(",")]
+    loads = [float(x) for x in table.complex["index_2"][0][0].split(",")]
+    return values(table)[slews.index(SLEW_NS)][loads.index(LOAD_PF)] * 1e-9
+
+
+@pytest.mark.parametrize("row, conditional", table_cases())
+def test_table_covers_the_way(way_delays, row, conditional):
+    arc, way = row
+    cell, output, related, when, edge = ARCS[arc]
+    table = table_value(cell, output, related, when, edge, conditional)
+    delay = way_delays[row]
+    assert table >= delay - max(2e-12, 0.05 * delay), f"table {table * 1e12:.1f} ps, after the way {delay * 1e12:.1f} ps"
