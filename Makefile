@@ -23,6 +23,8 @@ TRUTH_DECKS := $(TRUTH_CELLS:%=build/benches/truth_%.sp)
 
 # Liberty and Verilog: every drawn cell, at the corners of the limits file
 LIB_CELLS := ov_inv_1 ov_buf_1 ov_tie_1 ov_fa_mirror_1 ov_fa_xor8_1 ov_fa_xnor8_1 ov_tap_1 ov_fill_1 ov_fill_2
+# cells whose cores hold charge: each arc from the slowest way into its starting state
+HISTORY_CELLS := ov_fa_xor8_1 ov_fa_xnor8_1
 LOGIC_CELLS := ov_inv_1 ov_buf_1 ov_tie_1 ov_fa_mirror_1 ov_fa_xor8_1 ov_fa_xnor8_1
 CORNERS := tt ss
 LIBS := $(CORNERS:%=build/lib/ovadder_%.lib)
@@ -97,11 +99,13 @@ $(EXTRACTED): $(CELLS) $(LOGIC_CELLS:%=cdl/%.cdl)
 extract: $(EXTRACTED)
 
 # ovchar runs one ngspice a core, so the corners go one after the other
-build/lib/ovadder_%.lib: $(EXTRACTED) $(OVCHAR) benches/arc.sp.in benches/leakage.sp.in signoff/ovadder.limits.toml
-	@mkdir -p $(dir $@)
+build/lib/ovadder_%.lib: $(EXTRACTED) $(OVCHAR) benches/arc.sp.in benches/leakage.sp.in benches/ways.sp.in \
+    signoff/ovadder.limits.toml
+	@mkdir -p $(dir $@) build/results
 	$(OVCHAR) liberty --limits signoff/ovadder.limits.toml --corner $* \
 	    --cells $(subst $(space),$(comma),$(LIB_CELLS)) --extracted build/extracted --lef build/lef \
-	    --benches benches --work build/char --out $@
+	    --benches benches --work build/char --out $@ \
+	    --history $(subst $(space),$(comma),$(HISTORY_CELLS)) --ways build/results/ways_$*.csv
 
 build/lib/ovadder_ss.lib: | build/lib/ovadder_tt.lib
 

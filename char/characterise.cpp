@@ -6,10 +6,12 @@
 #include <cmath>
 #include <cstdio>
 #include <map>
+#include <memory>
 #include <tuple>
 
 #include "deck.h"
 #include "fill.h"
+#include "history.h"
 #include "pool.h"
 #include "raw.h"
 #include "wave.h"
@@ -24,13 +26,6 @@ using deck::located;
 using deck::lower;
 using deck::number;
 using deck::read_text;
-
-struct EdgeReading {
-    std::map<std::string, wave::Edge> outputs;  // the outputs that switched
-    double energy = 0;                          // J, internal: less the loads' half CV2
-    double charge = 0;                          // C into the input pin
-};
-using Reading = std::vector<std::array<EdgeReading, 2>>;  // [copy][input rise, input fall]
 
 std::string state_name(const logic::Cell& cell, unsigned state, size_t input) {
     std::string text = cell.inputs[input];
@@ -48,7 +43,6 @@ Reading read_run(const Settings& settings, const logic::Cell& cell, const Run& r
         const auto& time = plot["time"];
         if (time.back() < line.stop * (1 - 1e-6))
             throw Error("the transient stops at " + number(time.back()) + " s, short of " + number(line.stop));
-        double vdd = settings.corner.vdd;
         unsigned bit = 1u << run.input;
         Reading reading(settings.loads.size());
         for (size_t copy = 0; copy < settings.loads.size(); ++copy) {
@@ -58,37 +52,14 @@ Reading read_run(const Settings& settings, const logic::Cell& cell, const Run& r
                 double mid = edge == 0 ? line.rise_mid : line.fall_mid;
                 double to = edge == 0 ? line.fall_start : line.stop;
                 unsigned before = edge == 0 ? run.state : run.state | bit;
-                unsigned after = before ^ bit;
-                EdgeReading& found = reading[copy][edge];
-                for (const auto& output : cell.outputs) {
-                    bool old_level = cell.output(output, before), new_level = cell.output(output, after);
-                    const auto& volts = plot["v(" + lower(output) + "_" + k + ")"];
-                    try {
-                        if (old_level != new_level) {
-                            found.outputs[output] = wave::edge(time, volts, new_level, vdd, from, mid, to);
-                        } else {
-                            double end = wave::at(time, volts, to);
-                            if (std::abs(end - (new_level ? vdd : 0)) > 0.1 * vdd)
-                                throw wave::Error("should hold but ends at " + number(end) + " V");
-                        }
-                    } catch (const wave::Error& error) {
-                        throw Error(output + " of copy " + k + " after the input's " + (edge == 0 ? "rise" : "fall") +
-                                    ": " + error.what());
-                    }
-                }
-                if (found.outputs.empty()) throw Error("no output switches when " + cell.inputs[run.input] + " moves");
-                double drawn = -wave::excess(time, plot["i(vdd_" + k + ")"], from, to);
-                double returned = wave::excess(time, plot["i(vss_" + k + ")"], from, to);
-                double load = 0.5 * settings.loads[copy] * vdd * vdd * static_cast<double>(found.outputs.size());
-                found.energy = 0.5 * vdd * (drawn + returned) - load;
-                found.charge = wave::excess(time, plot["i(vin_" + k + ")"], from, to);
+                reading[copy][edge] = read_edge(settings, cell, plot, k, "i(vin_" + k + ")", settings.loads[copy],
+                                                before, before ^ bit, from, mid, to,
+                                                std::string("after the input's ") + (edge == 0 ? "rise" : "fall"));
             }
         }
         return reading;
     } catch (const raw::Error& error) {
         throw Error(located(error.what(), where));
-    } catch (const wave::Error& error) {
-        throw Error(where + ": " + error.what());
     } catch (const Error& error) {
         throw Error(where + ": " + error.what());
     }
@@ -156,6 +127,39 @@ liberty::Table table(const Settings& settings) {
 }
 
 }  // namespace
+
+EdgeReading read_edge(const Settings& settings, const logic::Cell& cell, const raw::Plot& plot,
+                      const std::string& label, const std::string& input_current, double load, unsigned before,
+                      unsigned after, double from, double mid, double to, const std::string& step) {
+    const auto& time = plot["time"];
+    double vdd = settings.corner.vdd;
+    EdgeReading found;
+    for (const auto& output : cell.outputs) {
+        bool old_level = cell.output(output, before), new_level = cell.output(output, after);
+        const auto& volts = plot["v(" + lower(output) + "_" + label + ")"];
+        try {
+            if (old_level != new_level) {
+                found.outputs[output] = wave::edge(time, volts, new_level, vdd, from, mid, to);
+            } else {
+                double end = wave::at(time, volts, to);
+                if (std::abs(end - (new_level ? vdd : 0)) > 0.1 * vdd)
+                    throw wave::Error("should hold but ends at " + number(end) + " V");
+            }
+        } catch (const wave::Error& error) {
+            throw Error(output + " of copy " + label + " " + step + ": " + error.what());
+        }
+    }
+    if (found.outputs.empty()) throw Error("no output of copy " + label + " switches " + step);
+    try {
+        double drawn = -wave::excess(time, plot["i(vdd_" + label + ")"], from, to);
+        double returned = wave::excess(time, plot["i(vss_" + label + ")"], from, to);
+        found.energy = 0.5 * vdd * (drawn + returned) - 0.5 * load * vdd * vdd * static_cast<double>(found.outputs.size());
+        found.charge = wave::excess(time, plot[input_current], from, to);
+    } catch (const wave::Error& error) {
+        throw Error("copy " + label + " " + step + ": " + error.what());
+    }
+    return found;
+}
 
 Timeline timeline(const Settings& settings, double slew) {
     double ramp = slew / 0.6, start = 0.1e-9;
@@ -284,28 +288,33 @@ std::vector<Figure> row(const Settings& settings, const std::string& name, const
     return figures;
 }
 
-liberty::Library library(const Settings& settings, const std::vector<std::string>& names) {
+liberty::Library library(const Settings& settings, const std::vector<std::string>& names,
+                         std::vector<Choice>* choices) {
     auto started = std::chrono::steady_clock::now();
     double cpu_before = pool::children_cpu_seconds();
     if (settings.slews.empty() || settings.loads.empty()) throw Error("no slews or loads");
     std::string arc_template = read_text(settings.benches / "arc.sp.in");
     std::string leakage_template = read_text(settings.benches / "leakage.sp.in");
     std::string init = settings.reuse ? "" : deck::spiceinit(settings.kit);
+    for (const auto& name : settings.history)
+        if (std::find(names.begin(), names.end(), name) == names.end())
+            throw Error("history cell " + name + " is not among the cells");
 
     struct Plan {
         logic::Cell cell;
         std::vector<std::string> ports;
         std::vector<Run> runs;
+        std::vector<std::unique_ptr<history::Study>> studies;  // one a slew, for a history cell
         fs::path leakage;
         double area = 0;
     };
     std::vector<Plan> plans;
     std::vector<pool::Job> jobs;
     for (const auto& name : names) {
-        Plan plan{logic::describe(name), {}, {}, {}, 0};
+        Plan plan{logic::describe(name), {}, {}, {}, {}, 0};
         plan.area = deck::lef_area(settings.lef / (name + ".lef"), name);
         if (plan.cell.physical) {
-            plans.push_back(plan);
+            plans.push_back(std::move(plan));
             continue;
         }
         fs::path netlist = fs::absolute(settings.extracted / (name + ".spice"));
@@ -318,18 +327,27 @@ liberty::Library library(const Settings& settings, const std::vector<std::string
             if (std::find(plan.ports.begin(), plan.ports.end(), pin) == plan.ports.end())
                 throw Error(netlist.string() + ": " + name + " has no port " + pin);
         fs::path cell_folder = settings.work / settings.corner.name / name;
-        for (size_t input = 0; input < plan.cell.inputs.size(); ++input) {
-            for (unsigned state = 0; state < (1u << plan.cell.inputs.size()); ++state) {
-                if (state & (1u << input)) continue;
-                for (size_t slew = 0; slew < settings.slews.size(); ++slew) {
-                    Run run{name, input, state, slew,
-                            cell_folder / (state_name(plan.cell, state, input) + "_s" + std::to_string(slew))};
-                    plan.runs.push_back(run);
-                    jobs.push_back({run.folder, ""});
-                    if (!settings.reuse)
-                        deck::prepare(run.folder,
-                                      arc_deck(settings, plan.cell, plan.ports, run, netlist.string(), arc_template),
-                                      init);
+        bool history_cell = std::find(settings.history.begin(), settings.history.end(), name) != settings.history.end();
+        if (history_cell) {
+            auto nets = history::internal_nets(netlist_text, name, netlist.string());
+            std::string ways_template = read_text(settings.benches / "ways.sp.in");
+            for (size_t slew = 0; slew < settings.slews.size(); ++slew)
+                plan.studies.push_back(std::make_unique<history::Study>(settings, plan.cell, plan.ports, nets, netlist,
+                                                                        slew, ways_template));
+        } else {
+            for (size_t input = 0; input < plan.cell.inputs.size(); ++input) {
+                for (unsigned state = 0; state < (1u << plan.cell.inputs.size()); ++state) {
+                    if (state & (1u << input)) continue;
+                    for (size_t slew = 0; slew < settings.slews.size(); ++slew) {
+                        Run run{name, input, state, slew,
+                                cell_folder / (state_name(plan.cell, state, input) + "_s" + std::to_string(slew))};
+                        plan.runs.push_back(run);
+                        jobs.push_back({run.folder, ""});
+                        if (!settings.reuse)
+                            deck::prepare(run.folder,
+                                          arc_deck(settings, plan.cell, plan.ports, run, netlist.string(), arc_template),
+                                          init);
+                    }
                 }
             }
         }
@@ -338,10 +356,30 @@ liberty::Library library(const Settings& settings, const std::vector<std::string
         if (!settings.reuse)
             deck::prepare(plan.leakage, leakage_deck(settings, plan.cell, plan.ports, netlist.string(), leakage_template),
                           init);
-        plans.push_back(plan);
+        plans.push_back(std::move(plan));
     }
 
-    if (!settings.reuse) pool::run_all(jobs, settings.workers);
+    // The history studies go stage by stage, each stage's decks written from the runs of the one
+    // before. The plain runs are spread over the rounds so that no worker waits for a stage.
+    size_t rounds = 1, decks = 0, runs = jobs.size();
+    for (const auto& plan : plans)
+        if (!plan.studies.empty()) rounds = history::stages;
+    size_t share = (jobs.size() + rounds - 1) / rounds, taken = 0;
+    while (true) {
+        std::vector<pool::Job> round;
+        for (auto& plan : plans)
+            for (auto& study : plan.studies) {
+                auto more = study->next(init);
+                round.insert(round.end(), more.begin(), more.end());
+            }
+        decks += round.size();
+        size_t plain = std::min(share, jobs.size() - taken);
+        auto first = jobs.begin() + static_cast<long>(taken);
+        round.insert(round.end(), first, first + static_cast<long>(plain));
+        taken += plain;
+        if (round.empty()) break;
+        if (!settings.reuse) pool::run_all(round, settings.workers);
+    }
     double cpu = pool::children_cpu_seconds() - cpu_before;
     double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
 
@@ -364,6 +402,15 @@ liberty::Library library(const Settings& settings, const std::vector<std::string
         }
         std::map<std::tuple<size_t, unsigned, size_t>, Reading> readings;
         for (const auto& run : plan.runs) readings[{run.input, run.state, run.slew}] = read_run(settings, plan.cell, run);
+        for (size_t slew = 0; slew < plan.studies.size(); ++slew) {
+            for (size_t input = 0; input < plan.cell.inputs.size(); ++input)
+                for (unsigned state = 0; state < (1u << plan.cell.inputs.size()); ++state)
+                    if (!(state & (1u << input)))
+                        readings[{input, state, slew}] = plan.studies[slew]->reading(input, state);
+            if (choices)
+                choices->insert(choices->end(), plan.studies[slew]->choices().begin(),
+                                plan.studies[slew]->choices().end());
+        }
         auto watts = read_leakage(settings, plan.cell, plan.leakage);
         for (unsigned state = 0; state < watts.size(); ++state)
             cell.leakage.push_back({logic::when(plan.cell, state, ""), watts[state]});
@@ -470,8 +517,8 @@ liberty::Library library(const Settings& settings, const std::vector<std::string
         }
         library.cells.push_back(cell);
     }
-    std::printf("ovchar: %s: %zu runs on %d workers, %.1f s CPU, %.1f s wall\n", settings.corner.name.c_str(),
-                jobs.size(), settings.workers, cpu, wall);
+    std::printf("ovchar: %s: %zu runs and %zu decks of the history cells on %d workers, %.1f s CPU, %.1f s wall\n",
+                settings.corner.name.c_str(), runs, decks, settings.workers, cpu, wall);
     std::fflush(stdout);
     return library;
 }

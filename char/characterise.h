@@ -1,7 +1,9 @@
 // Liberty from ngspice runs on the extracted cells.
 #pragma once
 
+#include <array>
 #include <filesystem>
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -9,6 +11,8 @@
 #include "corners.h"
 #include "liberty.h"
 #include "logic.h"
+#include "raw.h"
+#include "wave.h"
 
 namespace characterise {
 
@@ -29,6 +33,34 @@ struct Settings {
     std::filesystem::path work;                 // run folders
     int workers = 1;
     bool reuse = false;                         // read the run folders that are there, run nothing
+    std::vector<std::string> history;           // cells timed from the slowest way into each starting state
+    size_t survey_load = 1;                     // index into loads: the one-copy runs that rank the ways
+    double same_state = 2e-3;                   // V: end states closer than this at every net are one
+};
+
+// What one copy gives for one input edge.
+struct EdgeReading {
+    std::map<std::string, wave::Edge> outputs;  // the outputs that switched
+    double energy = 0;                          // J, internal: less the loads' half CV2
+    double charge = 0;                          // C into the input pin
+};
+using Reading = std::vector<std::array<EdgeReading, 2>>;  // [copy][input rise, input fall]
+
+// One copy's reading of an input edge from `from` to `to`, where the input crosses 50% at `mid`.
+// The copy's nodes and sources end in _LABEL; `input_current` is the vector of the moving input's
+// source. Throws Error naming `step` for an output that does not switch or settle as it should.
+EdgeReading read_edge(const Settings& settings, const logic::Cell& cell, const raw::Plot& plot,
+                      const std::string& label, const std::string& input_current, double load, unsigned before,
+                      unsigned after, double from, double mid, double to, const std::string& step);
+
+// The way that each arc was timed from, one line an output edge and slew (history cells only).
+struct Choice {
+    std::string cell, input, output;
+    unsigned from = 0, to = 0;  // input states, bit k for input k
+    double slew = 0;
+    size_t classes = 0;         // distinct states that the ways into `from` leave
+    std::string way;            // the slowest of them
+    double slowest = 0, fastest = 0;  // delay over the classes at the survey load
 };
 
 // One transient: an input rises then falls with the side inputs held, seven loaded copies.
@@ -64,8 +96,9 @@ struct Figure {
 std::vector<Figure> row(const Settings& settings, const std::string& cell, const std::string& input, unsigned state,
                         size_t slew, double& cpu_seconds);
 
-// Writes the run folders, runs ngspice, reads the results and gives the library.
-// Prints the CPU and wall time of the runs to stdout.
-liberty::Library library(const Settings& settings, const std::vector<std::string>& cells);
+// Writes the run folders, runs ngspice, reads the results and gives the library, and the ways that
+// the history cells' arcs were timed from. Prints the CPU and wall time of the runs to stdout.
+liberty::Library library(const Settings& settings, const std::vector<std::string>& cells,
+                         std::vector<Choice>* choices = nullptr);
 
 }  // namespace characterise

@@ -18,6 +18,7 @@
 #include "corners.h"
 #include "deck.h"
 #include "fill.h"
+#include "history.h"
 #include "liberty.h"
 #include "truth.h"
 #include "verilog.h"
@@ -31,7 +32,8 @@ const char* usage =
     "usage: ovchar truth --cell CELL --core-s [!]NET --core-co [!]NET --template FILE --out FILE\n"
     "                    [--netlist FILE]\n"
     "       ovchar liberty --limits FILE --corner NAME --cells CELL,... --extracted DIR --lef DIR\n"
-    "                      --benches DIR --work DIR --out FILE [--jobs N] [--reuse]\n"
+    "                      --benches DIR --work DIR --out FILE [--history CELL,... --ways FILE]\n"
+    "                      [--jobs N] [--reuse]\n"
     "       ovchar verilog --lib FILE --out DIR [--slew NS] [--load PF]\n"
     "       ovchar steps --limits FILE --corner NAME --cell CELL --input PIN --state N --slew INDEX\n"
     "                    --extracted DIR --benches DIR --work DIR --try STEP/RELTOL/TRTOL,...\n"
@@ -197,17 +199,20 @@ characterise::Settings common_settings(const std::map<std::string, std::string>&
 int liberty_file(const std::vector<std::string>& args) {
     auto found = options(args,
                          {"--limits", "--corner", "--cells", "--extracted", "--lef", "--benches", "--work", "--out",
-                          "--jobs"},
+                          "--history", "--ways", "--jobs"},
                          {"--reuse"});
     characterise::Settings settings = common_settings(found);
     settings.lef = required(found, "--lef");
     settings.work = required(found, "--work");
     run_options(found, settings.reuse, settings.workers);
     auto cells = split(required(found, "--cells"));
+    if (found.count("--history") != found.count("--ways")) throw Failure("--history and --ways go together");
+    if (found.count("--history")) settings.history = split(found.at("--history"));
 
     liberty::Library library;
+    std::vector<characterise::Choice> choices;
     try {
-        library = characterise::library(settings, cells);
+        library = characterise::library(settings, cells, &choices);
     } catch (const std::runtime_error& error) {
         // raw, wave, logic, template and characterisation faults alike: one line, no Liberty
         throw Failure(error.what());
@@ -222,6 +227,14 @@ int liberty_file(const std::vector<std::string>& args) {
         "Each adder slice has one arc a related pin and side state, under its when, and a default arc that holds "
         "the slowest side state at each table point. Internal energy is split evenly between the outputs that switch.",
     };
+    if (!settings.history.empty()) {
+        std::string names;
+        for (const auto& name : settings.history) names += (names.empty() ? "" : ", ") + name;
+        library.comments.push_back(
+            "The arcs of " + names + " start from the slowest of the DC point, one step from each other state's DC "
+            "point and every two single-input steps, each state held " + liberty_number(settings.hold * 1e9) +
+            " ns; the ways report of the same run names the way of each arc and slew.");
+    }
     std::string text;
     try {
         text = liberty::write(library);
@@ -230,6 +243,7 @@ int liberty_file(const std::vector<std::string>& args) {
     }
     output::Files files;
     files.add(required(found, "--out"), text);
+    if (found.count("--ways")) files.add(found.at("--ways"), history::report(choices));
     files.commit();
     return 0;
 }

@@ -5,6 +5,7 @@ reached. Each run here starts at the DC point of the first state, enters every f
 the Liberty's driver (a straight ramp of slew / 0.6) and holds it 10 ns, as ovchar does. The last
 state change is the arc that is timed.
 """
+import csv
 import os
 import shutil
 from concurrent.futures import ThreadPoolExecutor
@@ -17,13 +18,12 @@ from conftest import REPO, run
 from test_liberty_views import parse, values
 
 EXTRACTED = REPO / "build" / "extracted"
-CORNERS = {"tt": ("mos_tt", "res_typ", "cap_typ", 25, 1.2)}
+CORNERS = {"tt": ("mos_tt", "res_typ", "cap_typ", 25, 1.2), "ss": ("mos_ss", "res_wcs", "cap_wcs", 125, 1.08)}
 PINS = ("A", "B", "CI")
 HOLD = 10e-9
 START = 0.1e-9
-SLEW_NS, LOAD_PF = 0.0966, 0.0234
-SLEW = SLEW_NS * 1e-9
-LOAD = LOAD_PF * 1e-12
+SLEW = 0.0966e-9
+LOAD = 23.4e-15
 
 
 def kit_folder():
@@ -72,7 +72,8 @@ def sequence_delay(folder, cell, states, output, corner="tt", slew=SLEW, load=LO
         for step, edge in enumerate(edges):
             if states[step + 1][k] != states[step][k]:
                 points += [(edge, states[step][k]), (edge + ramp, states[step + 1][k])]
-        deck.append(f"v{pin.lower()} {pin.lower()} 0 pwl(" + " ".join(f"{t:.6g} {level * vdd:g}" for t, level in points) + ")")
+        ramps = " ".join(f"{t:.6g} {level * vdd:g}" for t, level in points)
+        deck.append(f"v{pin.lower()} {pin.lower()} 0 pwl({ramps})")
     deck += [
         f"xdut a b ci s co vdd 0 {cell}",
         f"cs s 0 {load}",
@@ -111,8 +112,10 @@ def test_xor8_fall_is_slower_after_a_transition_than_from_dc(tmp_path):
     assert delays[10] == pytest.approx(delays[1], rel=0.05), delays
 
 
-# The committed tables against the slowest ways into two arcs' starting states at tt, 0.0966 ns and
-# 23.4 fF: each conditional table and each default arc must lie at or above every way within 5% or 2 ps.
+# The committed tables against the ways of the issue into two arcs' starting states: each conditional
+# table and each default arc must lie at or above every way within 5% or 2 ps. The issue's point is
+# tt, 0.0966 ns and 23.4 fF; the same at ss, and tt at the far corner of the table, show that a way
+# chosen at 23.4 fF holds at other points.
 
 ARCS = {
     "xnor8 A-CO fall B&!CI": ("ov_fa_xnor8_1", "CO", "A", "B&!CI", "fall"),
@@ -131,44 +134,27 @@ WAYS = {
         "(0,1,1), CI falls, B falls": [(0, 1, 1), (0, 1, 0), (0, 0, 0), (0, 0, 1)],
     },
 }
-ROWS = [(arc, way) for arc in ARCS for way in WAYS[arc]]
-
-# tables that lie below a way now, as the pending row plan:liberty:history lists them
-BELOW = {
-    ("xnor8 A-CO fall B&!CI", "DC (1,1,0)"): (True, False),
-    ("xnor8 A-CO fall B&!CI", "(1,1,1), CI falls"): (True, False),
-    ("xnor8 A-CO fall B&!CI", "(0,1,1), A rises, CI falls"): (True, False),
-    ("xor8 CI-S rise !A&!B", "(0,1,1), B falls, CI falls"): (True,),
-    ("xor8 CI-S rise !A&!B", "(0,1,1), CI falls, B falls"): (True, False),
-}
-
-
-def table_cases():
-    cases = []
-    for row in ROWS:
-        for conditional in (True, False):
-            marks = []
-            if conditional in BELOW.get(row, ()):
-                marks = [pytest.mark.xfail(strict=True, reason="plan:liberty:history")]
-            name = f"{row[0]}: {row[1]}-{'conditional' if conditional else 'default'}"
-            cases.append(pytest.param(row, conditional, marks=marks, id=name))
-    return cases
+POINTS = {"tt 0.0966 ns 23.4 fF": ("tt", 0.0966, 0.0234), "ss 0.0966 ns 23.4 fF": ("ss", 0.0966, 0.0234),
+          "tt 2.5074 ns 300 fF": ("tt", 2.5074, 0.3)}
+ROWS = [(point, arc, way) for point in POINTS for arc in ARCS for way in WAYS[arc]]
 
 
 @pytest.fixture(scope="module")
 def way_delays(tmp_path_factory):
     def simulate(row, folder):
-        arc, way = row
+        point, arc, way = row
+        corner, slew, load = POINTS[point]
         cell, output = ARCS[arc][:2]
-        return sequence_delay(folder, cell, WAYS[arc][way], output)
+        return sequence_delay(folder, cell, WAYS[arc][way], output, corner, slew * 1e-9, load * 1e-12)
 
     folders = [tmp_path_factory.mktemp("way") for _ in ROWS]
     with ThreadPoolExecutor(min(len(ROWS), len(os.sched_getaffinity(0)))) as pool:
         return dict(zip(ROWS, pool.map(simulate, ROWS, folders)))
 
 
-def table_value(cell_name, output, related, when, edge, conditional):
-    library = parse((REPO / "lib" / "ovadder_tt.lib").read_text())
+def table_value(corner, slew, load, arc, conditional):
+    cell_name, output, related, when, edge = arc
+    library = parse((REPO / "lib" / f"ovadder_{corner}.lib").read_text())
     cells = [group for group in library.all("cell") if group.args == [cell_name]]
     assert len(cells) == 1, f"{cell_name} is in the library {len(cells)} times"
     pins = [pin for pin in cells[0].all("pin") if pin.args == [output]]
@@ -179,13 +165,69 @@ def table_value(cell_name, output, related, when, edge, conditional):
     table = timings[0].all(f"cell_{edge}")[0]
     slews = [float(x) for x in table.complex["index_1"][0][0].split(",")]
     loads = [float(x) for x in table.complex["index_2"][0][0].split(",")]
-    return values(table)[slews.index(SLEW_NS)][loads.index(LOAD_PF)] * 1e-9
+    return values(table)[slews.index(slew)][loads.index(load)] * 1e-9
 
 
-@pytest.mark.parametrize("row, conditional", table_cases())
+@pytest.mark.parametrize("conditional", [True, False], ids=["conditional", "default"])
+@pytest.mark.parametrize("row", ROWS, ids=[f"{point}: {arc}: {way}" for point, arc, way in ROWS])
 def test_table_covers_the_way(way_delays, row, conditional):
-    arc, way = row
-    cell, output, related, when, edge = ARCS[arc]
-    table = table_value(cell, output, related, when, edge, conditional)
+    table = table_value(*POINTS[row[0]], ARCS[row[1]], conditional)
     delay = way_delays[row]
     assert table >= delay - max(2e-12, 0.05 * delay), f"table {table * 1e12:.1f} ps, after the way {delay * 1e12:.1f} ps"
+
+
+# The points where signoff's arcs check times an arc from DC points alone and finds it faster than
+# the table (the tool rows of signoff/pending): there the table must be the delay after the way that
+# ovchar's ways report names for that arc and slew.
+
+DISPUTED = [
+    ("tt", 0.0186, 0.0234, ("ov_fa_xor8_1", "S", "CI", "!A&!B", "fall")),
+    ("ss", 1.263, 0.039, ("ov_fa_xor8_1", "S", "CI", "!A&!B", "fall")),
+    ("tt", 0.0186, 0.039, ("ov_fa_xor8_1", "S", "CI", "!A&!B", "rise")),
+    ("ss", 0.174, 0.18, ("ov_fa_xor8_1", "S", "CI", "!A&!B", "rise")),
+    ("ss", 0.174, 0.0648, ("ov_fa_xor8_1", "S", "A", "!B&!CI", "rise")),
+    ("tt", 0.0966, 0.039, ("ov_fa_xnor8_1", "S", "B", "A&CI", "fall")),
+]
+
+
+def arc_step(arc):
+    """The arc's input states before and after its edge, as (A, B, CI)."""
+    _, output, related, when, edge = arc
+    side = {term.lstrip("!"): int(not term.startswith("!")) for term in when.split("&")}
+    function = sum_bit if output == "S" else carry_bit
+    for level in (0, 1):
+        before = tuple(level if pin == related else side[pin] for pin in PINS)
+        after = tuple(1 - level if pin == related else side[pin] for pin in PINS)
+        if function(after) == (edge == "rise") and function(before) != function(after):
+            return before, after
+    raise ValueError(f"{arc} never switches its output that way")
+
+
+def reported_way(corner, slew, arc):
+    """The input states of the way that the ways report names for the arc and slew, as (A, B, CI)."""
+    before, after = arc_step(arc)
+    key = (arc[0], arc[2], "".join(map(str, before)), "".join(map(str, after)), arc[1], f"{slew:g}")
+    with open(REPO / "build" / "results" / f"ways_{corner}.csv") as handle:
+        rows = [row for row in csv.DictReader(handle)
+                if (row["cell"], row["input"], row["from"], row["to"], row["output"], row["slew_ns"]) == key]
+    assert len(rows) == 1, f"{len(rows)} lines for {key} in the ways report; make lib writes it"
+    words = rows[0]["slowest_way"].removeprefix("DC ").split(" > ")
+    states = [tuple(int(bit) for bit in word) for word in words]
+    assert states[-1] == before, rows[0]
+    return states + [after]
+
+
+@pytest.mark.parametrize("corner, slew, load, arc", DISPUTED,
+                         ids=[f"{corner} {arc[0]} {arc[2]}-{arc[1]} {arc[3]} {arc[4]} {slew} ns {load} pF"
+                              for corner, slew, load, arc in DISPUTED])
+def test_table_is_the_reported_way(tmp_path, corner, slew, load, arc):
+    delay = sequence_delay(tmp_path, arc[0], reported_way(corner, slew, arc), arc[1], corner, slew * 1e-9, load * 1e-12)
+    table = table_value(corner, slew, load, arc, True)
+    assert abs(table - delay) <= max(2e-12, 0.05 * delay), f"table {table * 1e12:.1f} ps, the way {delay * 1e12:.1f} ps"
+
+
+def test_arc_step_follows_the_function():
+    assert arc_step(("ov_fa_xor8_1", "S", "CI", "!A&!B", "rise")) == ((0, 0, 0), (0, 0, 1))
+    assert arc_step(("ov_fa_xnor8_1", "CO", "A", "B&!CI", "fall")) == ((1, 1, 0), (0, 1, 0))
+    with pytest.raises(ValueError):
+        arc_step(("ov_fa_xor8_1", "CO", "A", "!B&!CI", "rise"))

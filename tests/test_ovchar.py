@@ -15,8 +15,8 @@ OVCHAR = REPO / "build" / "bin" / "ovchar"
 LIMITS = REPO / "signoff" / "ovadder.limits.toml"
 BENCHES = REPO / "benches"
 CHAR_OBJECTS = [REPO / "build" / "obj" / "char" / f"{name}.o"
-                for name in ("characterise", "corners", "deck", "fill", "liberty", "logic", "pool", "raw", "verilog",
-                             "wave")]
+                for name in ("characterise", "corners", "deck", "fill", "history", "liberty", "logic", "pool", "raw",
+                             "verilog", "wave")]
 CHAR_OBJECTS.append(REPO / "build" / "obj" / "output.o")
 
 VDD = 1.2
@@ -77,7 +77,8 @@ def inverter(ovchar, kit, tmp_path_factory):
     result = run(liberty_command(extracted, lef, work, lib, reuse=False))
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
-    assert re.fullmatch(r"ovchar: tt: 8 runs on 2 workers, \S+ s CPU, \S+ s wall\n", result.stdout), result.stdout
+    assert re.fullmatch(r"ovchar: tt: 8 runs and 0 decks of the history cells on 2 workers, \S+ s CPU, \S+ s wall\n",
+                        result.stdout), result.stdout
     assert lib.is_file()
     return Inverter(extracted, lef, work, lib)
 
