@@ -231,3 +231,16 @@ def test_arc_step_follows_the_function():
     assert arc_step(("ov_fa_xnor8_1", "CO", "A", "B&!CI", "fall")) == ((1, 1, 0), (0, 1, 0))
     with pytest.raises(ValueError):
         arc_step(("ov_fa_xor8_1", "CO", "A", "!B&!CI", "rise"))
+
+
+# The mirror slice keeps the plain runs, although its stacks hold some charge too. This point lies
+# past the limit (plan:liberty:mirror_history).
+
+MIRROR = ("ov_fa_mirror_1", "S", "CI", "A&B", "fall")
+
+
+@pytest.mark.xfail(strict=True, reason="plan:liberty:mirror_history")
+def test_mirror_table_covers_its_slowest_way(tmp_path):
+    delay = sequence_delay(tmp_path, MIRROR[0], [(0, 1, 0), (1, 1, 1), (1, 1, 0)], "S", "tt", 0.0186e-9, 1e-15)
+    table = table_value("tt", 0.0186, 0.001, MIRROR, True)
+    assert table >= delay - max(2e-12, 0.05 * delay), f"table {table * 1e12:.1f} ps, after the way {delay * 1e12:.1f} ps"
