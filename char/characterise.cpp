@@ -161,6 +161,16 @@ EdgeReading read_edge(const Settings& settings, const logic::Cell& cell, const r
     return found;
 }
 
+std::map<std::string, std::string> transient_values(const Settings& settings) {
+    return {
+        {"MODELS", corners::models(settings.corner, settings.kit)},
+        {"TEMP", number(settings.corner.temp)},
+        {"RELTOL", number(settings.reltol)},
+        {"TRTOL", number(settings.trtol)},
+        {"MAX_STEP", settings.max_step},
+    };
+}
+
 Timeline timeline(const Settings& settings, double slew) {
     double ramp = slew / 0.6, start = 0.1e-9;
     Timeline line;
@@ -214,18 +224,14 @@ std::string arc_deck(const Settings& settings, const logic::Cell& cell, const st
     std::map<std::string, std::string> values{
         {"TITLE", cell.name + " " + input + " rises then falls, " + logic::when(cell, run.state, input) + ", slew " +
                       number(slew * 1e9) + " ns, " + settings.corner.name},
-        {"MODELS", corners::models(settings.corner, settings.kit)},
-        {"TEMP", number(settings.corner.temp)},
         {"NETLIST", netlist},
         {"RAMP", ramp_text},
         {"SIDES", sides.empty() ? "* no side inputs\n" : sides},
         {"COPIES", copies},
         {"SAVE", save},
-        {"RELTOL", number(settings.reltol)},
-        {"TRTOL", number(settings.trtol)},
         {"STOP", number(line.stop)},
-        {"MAX_STEP", settings.max_step},
     };
+    values.merge(transient_values(settings));
     return fill::apply(template_text, values);
 }
 

@@ -76,6 +76,9 @@ struct Run {
 std::string arc_deck(const Settings& settings, const logic::Cell& cell, const std::vector<std::string>& ports,
                      const Run& run, const std::string& netlist, const std::string& template_text);
 
+// The placeholders that every transient deck fills alike: models, temperature and solver settings
+std::map<std::string, std::string> transient_values(const Settings& settings);
+
 // Everything below the input ramp's times, for the readings
 struct Timeline {
     double rise_start, rise_mid, fall_start, fall_mid, stop;

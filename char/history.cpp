@@ -212,17 +212,13 @@ std::string Study::deck(const std::string& title, const std::vector<Copy>& copie
     std::map<std::string, std::string> values{
         {"TITLE", cell_.name + " " + title + ", slew " + number(settings_.slews.at(slew_) * 1e9) + " ns, " +
                       settings_.corner.name},
-        {"MODELS", corners::models(settings_.corner, settings_.kit)},
-        {"TEMP", number(settings_.corner.temp)},
         {"NETLIST", netlist_.string()},
         {"COPIES", text},
         {"IC", ic.empty() ? "* every copy starts at its DC point\n" : ic},
         {"SAVE", save},
-        {"RELTOL", number(settings_.reltol)},
-        {"TRTOL", number(settings_.trtol)},
         {"STOP", number(line.fall_start)},
-        {"MAX_STEP", settings_.max_step},
     };
+    values.merge(characterise::transient_values(settings_));
     return fill::apply(template_, values);
 }
 
