@@ -7,8 +7,9 @@ it, several of them in ngspice with the kit's models, and the plan was
 corrected for every case they could show (R1 to R8). A second set of cases
 (S1 to S5) came later from reading the plan and the specification, with
 nothing simulated. A third set (T1 to T5) came from short schematic runs on
-the revised plan, and a fourth (U1 to U7) from measuring the first drawn
-slices and from runs of the comparison and array cases on them. The table gives each failing case, its severity, the fix or
+the revised plan, a fourth (U1 to U7) from measuring the first drawn
+slices and from runs of the comparison and array cases on them, and a fifth
+(V1) from timing the 8T slices' arcs after other ways into their states. The table gives each failing case, its severity, the fix or
 the reason for none, and what covers it. Where the covering part is not built
 yet, it names the issue that will build it and the row in ``signoff/pending``
 where the item waits. Later changes to the architecture go through the same
@@ -362,3 +363,28 @@ kind of review and are added here.
        walks and 12 operating points, 161 CPU-seconds on commit 8d95400), and
        the CI step table in ``doc/architecture_notes.md``. The
        ``swapped_edges`` fault in ``signoff/ovadder.toml``.
+   * - V1
+     - ``ovchar`` reached the state before each falling input edge only by
+       that input's rise from its DC point, and the state before each rising
+       edge only from its DC point. The pass-transistor cores hold charge,
+       and for several arcs that was the fastest way in. At tt, 0.0966 ns and
+       23.4 fF the table of ``ov_fa_xnor8_1`` A to CO falling under B&!CI
+       read 323 ps, where the slice takes 695 ps from the DC point of
+       (1,1,0) and 730 ps after (0,1,1), (1,1,1), (1,1,0). The table of
+       ``ov_fa_xor8_1`` CI to S rising under !A&!B read 219 ps against
+       400 ps, and both default arcs lay below as well, so an array timed
+       with the Liberty could pass where the chip fails.
+     - high
+     - Every conditional arc of both 8T slices is timed, at every slew and at
+       tt and ss, from the slowest of seventeen ways into its starting state:
+       its DC point, one step from the DC point of each other state, and two
+       single-input steps from any state, each held 10 ns with the table's
+       driver (``doc/liberty.md``). The cost is listed in pending row
+       ``plan:budget:liberty``. The mirror slice keeps the plain runs,
+       although one point of its tables lies past the limit (pending row
+       ``plan:liberty:mirror_history``).
+     - ``tests/test_history.py`` on the ways of this case at tt and ss and at
+       the far corner of the table, and on every point where signoff's arcs
+       check times the arc from DC points alone. ``tests/test_ways.py`` on
+       the ways, the classes of states and the whole path on a cell without
+       charge. ``make lib`` at commit 9a78dc3.

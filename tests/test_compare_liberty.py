@@ -3,7 +3,8 @@ tables, looked up at each step's side state, the pin's slew and the bench's 4 fF
 
 Only the mirror is held to this. The Liberty runs drive every input from an ideal source, and the
 pass-transistor slices load their buffers differently in each side state, which is what the walk
-measures and the tables leave out (up to 83% apart at tt)."""
+measures and the tables leave out. Their tables also hold the slowest way into each state, while the
+walk enters each state by its own."""
 import numpy as np
 import pytest
 

@@ -33,7 +33,7 @@ Taps and fill are physical-only cells with their area, `dont_use` and no pins. `
 
 ## Runs
 
-One transient serves one row of a table. Seven copies of the cell, one for each load on both S and CO, share the input ramp through a 0 V ammeter each and have their own VDD and VSS sources. The input rises, stays high for 10 ns, falls and stays low for 10 ns, with the side inputs held. S and CO are read in the same run, so a slice needs 12 runs a slew, 84 a corner.
+One transient serves one row of a table. Seven copies of the cell, one for each load on both S and CO, share the input ramp through a 0 V ammeter each and have their own VDD and VSS sources. The input rises, stays high for 10 ns, falls and stays low for 10 ns, with the side inputs held. S and CO are read in the same run, so a slice needs 12 runs a slew, 84 a corner. The two 8T slices are run differently, because their delays depend on how a state was reached (next section).
 
 From the raw file `ovchar` reads, for each copy and each input edge:
 
@@ -52,22 +52,54 @@ The solver runs with reltol 1e-4, trtol 0.1 and a 100 ps largest step, chosen ag
 
 ## History in the pass-transistor slices
 
-In `ov_fa_xor8_1` and `ov_fa_xnor8_1` some core nodes are held only by charge in some states, so a delay depends on the way the state was reached. `ovchar` reaches the state of each input's rising edge from its DC operating point and the state of its falling edge by that rise. In `ov_fa_xor8_1`, when CI falls with A = B = 0 at tt, 18.6 ps and 23.4 fF, S falls in 464 ps from the DC point of (0,0,1), and in 729 ps to 733 ps when (0,0,1) was entered from (0,0,0) 1 ns to 30 ns before. `tests/test_history.py` runs the DC point, 1 ns and 10 ns in CI. The 3 ns, 6 ns and 30 ns figures come from an exploration run with the same deck outside the repository. An array always enters a state by a transition, so the tables keep the slower figure.
+In `ov_fa_xor8_1` and `ov_fa_xnor8_1` some core nodes are held only by charge, or by a pass device that stops a threshold short of the rail, so an arc's delay depends on how its starting state was reached. When `ov_fa_xnor8_1` enters (A,B,CI) = (1,1,0) by A rising from (0,1,0), the mux NMOS leaves the carry node CC about a threshold below VDD. Entered from (1,1,1), the mux PMOS has already charged CC to the rail, and A falling must then pull it down from there. `tests/test_history.py` runs such ways as whole sequences at tt, 0.0966 ns and 23.4 fF: CO falls in 323 ps after A rose from (0,1,0), in 695 ps from the DC point of (1,1,0) and in 730 ps after (0,1,1), (1,1,1), (1,1,0).
 
-signoff's arcs check tries several ways into a state before it fails a conditional arc, and every conditional arc passes. For a default arc it times each side state only from its DC operating point and tries other ways only for the state furthest outside. Five default-arc items of the two 8T slices therefore fail, and they stay in `signoff/pending` as a fault of the tool. `tests/test_liberty_views.py` stands in for them. It holds every default arc to the slowest conditional arc at every table point.
+An array enters a state by whatever its operands did before, so each conditional arc of the two 8T slices is timed from the slowest of seventeen ways into its starting state:
+
+| Way into a state | Ways |
+|---|---|
+| its DC point | 1 |
+| one step from the DC point of each other state, with every changing input ramping at once | 7 |
+| two single-input steps from the DC point of any state, back to the same state included | 9 |
+
+Each state is held 10 ns, as in the plain runs, and every edge has the table's own driver and slew. `ovchar liberty --history` runs the ways in four rounds at each slew:
+
+1. The one-step ways into every state.
+2. The second steps of the two-step ways, from the states that the first round left.
+3. One copy at 23.4 fF from each distinct state, for each input, wherever the steps of the first two rounds have not already timed that edge.
+4. For each output edge, the row of the slowest state at all seven loads.
+
+The voltages of every net of the cell and of its outputs at the end of a way make up the state that the way leaves, and two states within 2 mV at every net count as one. In rounds 2 to 4 every copy that does not start at a DC point starts from such a state, set with `.ic` lines, so a table row needs no history run of its own. Where S and CO pick different states for one input edge, both rows are run and each output takes the slower at each load, with its own transition. The energy and the input charge of that edge are then the larger of the two. Each round is split into decks of at most 14 copies, because larger decks spend most of their time in ngspice's set-up and in the operating point of the `.ic` lines. The two slices need 330 or 331 decks a corner.
+
+The other loads of a row take the state that is slowest at 23.4 fF, since the load sits behind the output inverter and does not reach the core. The rows of `tests/test_history.py` at 2.5074 ns and 0.3 pF bear this out for the two arcs that they time. Ways of three or more steps, holds other than 10 ns and earlier edges of another slew than the arc's own are not covered.
+
+`make lib` writes the way of each output edge and slew to `build/results/ways_tt.csv` and `ways_ss.csv`, with the fastest and slowest delay over the distinct states at 23.4 fF. At 0.0966 ns, 11 of the 36 output edges of each 8T slice have a slowest way more than 5% above their fastest at tt. The widest, from `make lib` at commit 9a78dc3:
+
+| Slice | Corner | Arc | Fastest | Slowest | Slowest way |
+|---|---|---|---|---|---|
+| `ov_fa_xor8_1` | tt | CI to S falling, !A&!B | 236 ps | 786 ps | from (1,0,0) straight into (0,0,1) |
+| `ov_fa_xnor8_1` | tt | A to CO falling, B&!CI | 323 ps | 730 ps | (0,1,1), (1,1,1), (1,1,0) |
+| `ov_fa_xor8_1` | ss | CI to S falling, !A&!B | 402 ps | 1398 ps | from (1,0,0) straight into (0,0,1) |
+| `ov_fa_xnor8_1` | ss | A to CO falling, B&!CI | 479 ps | 1301 ps | (0,1,1), (1,1,1), (1,1,0) |
+
+`tests/test_history.py` holds the committed tables to whole-sequence runs of the ways. The conditional table and the default arc of the xnor8 A to CO fall under B&!CI and of the xor8 CI to S rise under !A&!B must lie at or above every way that it runs within 5% or 2 ps, at tt and ss at 0.0966 ns and 23.4 fF and at tt at 2.5074 ns and 0.3 pF. At the points where signoff disagrees, the table must lie within 5% or 2 ps of the way that the ways report names, and it lies within 0.3%.
+
+signoff's arcs check times a default arc's side states from their DC points alone, and some conditional items too. Where the slowest way is more than 5% slower than the DC point, its item fails, and it stays in `signoff/pending` as a fault of the tool with signoff's own figure. `tests/test_liberty_views.py` holds every default arc to the slowest conditional arc at every table point.
+
+The mirror slice, the inverter and the buffer keep the plain runs. The mirror's stacks hold some charge as well, and at one point its table lies more than 5% below a two-step way (pending row `plan:liberty:mirror_history`).
 
 ## Pattern dependence in the tables
 
-The spread of the conditional arcs is what the datapath team asked about. The table gives the least and greatest delay over all conditional arcs and both output edges, at 0.0966 ns and 0.0234 pF, read from `lib/` as `make lib` wrote it at commit 3601415.
+The spread of the conditional arcs is what the datapath team asked about. The table gives the least and greatest delay over all conditional arcs and both output edges, at 0.0966 ns and 0.0234 pF, read from `lib/` as `make lib` wrote it at commit 9a78dc3. The 8T slices' figures are those of the slowest way into each state.
 
 | Slice | Corner | S delay | CO delay |
 |---|---|---|---|
 | `ov_fa_mirror_1` | tt | 195 to 311 ps | 195 to 233 ps |
-| `ov_fa_xor8_1` | tt | 203 to 832 ps | 177 to 673 ps |
-| `ov_fa_xnor8_1` | tt | 174 to 714 ps | 204 to 1260 ps |
+| `ov_fa_xor8_1` | tt | 208 to 832 ps | 178 to 673 ps |
+| `ov_fa_xnor8_1` | tt | 196 to 714 ps | 205 to 1266 ps |
 | `ov_fa_mirror_1` | ss | 297 to 483 ps | 293 to 353 ps |
-| `ov_fa_xor8_1` | ss | 302 to 1543 ps | 265 to 1247 ps |
-| `ov_fa_xnor8_1` | ss | 257 to 1346 ps | 302 to 2337 ps |
+| `ov_fa_xor8_1` | ss | 310 to 1543 ps | 266 to 1248 ps |
+| `ov_fa_xnor8_1` | ss | 292 to 1346 ps | 302 to 2344 ps |
 
 The mirror slice's carry varies by 37 ps at tt, while both 8T slices vary by a factor of three or more. The comparison bench, which walks all 56 ordered pairs of states, will give the full figures.
 
