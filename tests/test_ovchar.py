@@ -1,86 +1,15 @@
 import json
-import os
 import re
 import shutil
-import subprocess
-from collections import namedtuple
 from decimal import Decimal
 from pathlib import Path
 
 import pytest
 
-from conftest import CASES, REPO, case_builder, run
-
-OVCHAR = REPO / "build" / "bin" / "ovchar"
-LIMITS = REPO / "signoff" / "ovadder.limits.toml"
-BENCHES = REPO / "benches"
-CHAR_OBJECTS = [REPO / "build" / "obj" / "char" / f"{name}.o"
-                for name in ("characterise", "corners", "deck", "fill", "history", "liberty", "logic", "pool", "raw",
-                             "verilog", "wave")]
-CHAR_OBJECTS.append(REPO / "build" / "obj" / "output.o")
+from conftest import BENCHES, LIMITS, OVCHAR, liberty_command, run
 
 VDD = 1.2
 NOTICE = re.compile(r"\b(warning|error)", re.IGNORECASE)
-
-Inverter = namedtuple("Inverter", "extracted lef work lib")
-
-
-# fixtures
-@pytest.fixture(scope="session")
-def ovchar():
-    assert shutil.which("make"), "make not found"
-    result = subprocess.run(["make", "-s", "ovchar", "ovgen"], cwd=REPO, capture_output=True, text=True, timeout=900)
-    assert result.returncode == 0, f"make failed:\n{result.stdout}{result.stderr}"
-    assert OVCHAR.is_file(), f"{OVCHAR} missing after make"
-    for path in CHAR_OBJECTS:
-        assert path.is_file(), f"{path} missing after make"
-    return OVCHAR
-
-
-@pytest.fixture(scope="session")
-def driver(ovchar, tmp_path_factory):
-    """Builds tests/cases/NAME.cpp against ovchar's objects, once a session."""
-    return case_builder(tmp_path_factory.mktemp("drivers"), CHAR_OBJECTS,
-                        ["-O1", "-Werror", "-pthread", f"-I{REPO / 'char'}"])
-
-
-@pytest.fixture(scope="session")
-def kit():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, and ovchar needs the ihp-sg13g2 kit under it"
-    kit = Path(root) / "ihp-sg13g2"
-    for path in (kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib",
-                 kit / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"):
-        assert path.is_file(), f"{path} missing from the kit"
-    assert shutil.which("ngspice"), "ngspice not found on PATH"
-    return kit
-
-
-def liberty_command(extracted, lef, work, out, limits=LIMITS, corner="tt", cells="ov_inv_1", reuse=True):
-    command = [str(OVCHAR), "liberty", "--limits", str(limits), "--corner", corner, "--cells", cells,
-               "--extracted", str(extracted), "--lef", str(lef), "--benches", str(BENCHES),
-               "--work", str(work), "--out", str(out), "--jobs", "2"]
-    return command + ["--reuse"] if reuse else command
-
-
-@pytest.fixture(scope="session")
-def inverter(ovchar, kit, tmp_path_factory):
-    """One real ovchar liberty run on tests/cases/ov_inv_1.spice: 7 slews and the leakage."""
-    root = tmp_path_factory.mktemp("inverter")
-    extracted, lef, work, out = (root / name for name in ("extracted", "lef", "work", "out"))
-    for folder in (extracted, lef, work, out):
-        folder.mkdir()
-    shutil.copy(CASES / "ov_inv_1.spice", extracted)
-    shutil.copy(CASES / "ov_inv_1.lef", lef)
-
-    lib = out / "ovadder_tt.lib"
-    result = run(liberty_command(extracted, lef, work, lib, reuse=False))
-    assert result.returncode == 0, result.stderr
-    assert result.stderr == ""
-    assert re.fullmatch(r"ovchar: tt: 8 runs and 0 decks of the history cells on 2 workers, \S+ s CPU, \S+ s wall\n",
-                        result.stdout), result.stdout
-    assert lib.is_file()
-    return Inverter(extracted, lef, work, lib)
 
 
 def check_refused(result, out_folder):

@@ -4,9 +4,8 @@ import shutil
 
 import pytest
 
-from conftest import CASES, run
-from test_ovchar import (GARBLES, check_refused, driver, halve, inverter, kit, liberty_command,  # noqa: F401
-                         ovchar, read_tables)
+from conftest import CASES, liberty_command, run
+from test_ovchar import GARBLES, check_refused, halve, read_tables
 
 
 def ask(driver, *args, stdin=None):
