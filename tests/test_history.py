@@ -1,4 +1,4 @@
-"""Delays of the 8T slices after a given sequence of input states, against the committed Liberty.
+"""Delays of the adder slices after a given sequence of input states, against the committed Liberty.
 
 The pass-transistor cores hold charge, so an arc's delay depends on how its starting state was
 reached. Each run here starts at the DC point of the first state, enters every further state with
@@ -203,17 +203,24 @@ def arc_step(arc):
     raise ValueError(f"{arc} never switches its output that way")
 
 
-def reported_way(corner, slew, arc):
-    """The input states of the way that the ways report names for the arc and slew, as (A, B, CI)."""
+def reported_line(corner, slew, arc):
+    """The ways report's line for the arc and slew."""
     before, after = arc_step(arc)
     key = (arc[0], arc[2], "".join(map(str, before)), "".join(map(str, after)), arc[1], f"{slew:g}")
     with open(REPO / "build" / "results" / f"ways_{corner}.csv") as handle:
         rows = [row for row in csv.DictReader(handle)
                 if (row["cell"], row["input"], row["from"], row["to"], row["output"], row["slew_ns"]) == key]
     assert len(rows) == 1, f"{len(rows)} lines for {key} in the ways report; make lib writes it"
-    words = rows[0]["slowest_way"].removeprefix("DC ").split(" > ")
+    return rows[0]
+
+
+def reported_way(corner, slew, arc):
+    """The input states of the way that the ways report names for the arc and slew, as (A, B, CI)."""
+    before, after = arc_step(arc)
+    line = reported_line(corner, slew, arc)
+    words = line["slowest_way"].removeprefix("DC ").split(" > ")
     states = [tuple(int(bit) for bit in word) for word in words]
-    assert states[-1] == before, rows[0]
+    assert states[-1] == before, line
     return states + [after]
 
 
@@ -224,6 +231,14 @@ def test_table_is_the_reported_way(tmp_path, corner, slew, load, arc):
     delay = sequence_delay(tmp_path, arc[0], reported_way(corner, slew, arc), arc[1], corner, slew * 1e-9, load * 1e-12)
     table = table_value(corner, slew, load, arc, True)
     assert abs(table - delay) <= max(2e-12, 0.05 * delay), f"table {table * 1e12:.1f} ps, the way {delay * 1e12:.1f} ps"
+
+
+def test_reported_delay_is_its_way(tmp_path):
+    """The ways report's slowest delay against a whole-sequence run of the way that it names."""
+    arc = ARCS["xnor8 A-CO fall B&!CI"]
+    reported = float(reported_line("tt", 0.0966, arc)["slowest_ps"]) * 1e-12
+    delay = sequence_delay(tmp_path, arc[0], reported_way("tt", 0.0966, arc), arc[1])
+    assert reported == pytest.approx(delay, rel=0.01), (reported, delay)
 
 
 def test_arc_step_follows_the_function():
