@@ -9,7 +9,8 @@ corrected for every case they could show (R1 to R8). A second set of cases
 nothing simulated. A third set (T1 to T5) came from short schematic runs on
 the revised plan, a fourth (U1 to U7) from measuring the first drawn
 slices and from runs of the comparison and array cases on them, and a fifth
-(V1) from timing the 8T slices' arcs after other ways into their states. The table gives each failing case, its severity, the fix or
+(V1 and V2) from timing the 8T slices after other ways into their states
+and at a cold corner. The table gives each failing case, its severity, the fix or
 the reason for none, and what covers it. Where the covering part is not built
 yet, it names the issue that will build it and the row in ``signoff/pending``
 where the item waits. Later changes to the architecture go through the same
@@ -322,7 +323,12 @@ kind of review and are added here.
        into every CI and the bench drove the operands through buffers.
      - high
      - The array bench drives the operands as the Liberty runs do, and the
-       OpenSTA test disables the arcs from the held operands.
+       OpenSTA test disables the arcs from the held operands. That does not
+       close the case for ``ov_fa_xnor8_1``: its chain still misses the 10%
+       with ideal operands and those arcs disabled when the carry rises, and
+       when it falls with ``sg13g2_buf_1`` driving A and B, because the slice
+       returns static current through its low A or B pin into the driver,
+       while its tables hold the side inputs at ideal levels.
      - The arrays issue (pending rows ``plan:arrays`` and
        ``plan:crosscheck:arrays``).
    * - U4
@@ -388,3 +394,15 @@ kind of review and are added here.
        check times the arc from DC points alone. ``tests/test_ways.py`` on
        the ways, the classes of states and the whole path on a cell without
        charge. ``make lib`` at commit 9a78dc3.
+   * - V2
+     - The documents gave the tt (25 C) and ss (125 C) corners alone, and a
+       user who takes ss as the slow bound, as for the kit's own cells, is
+       misled. At ss, 1.08 V and -40 C both 8T slices fail steps of the
+       truth walk, and the xnor8 carry chain is slower still, in runs outside
+       the build.
+     - medium
+     - ``doc/liberty.md`` and the README say that the library is
+       characterised at 25 C and 125 C only, that ss does not bound the 8T
+       slices, which are slower cold, and that cold corners come with the
+       next release.
+     - No run of the build. The next release's cold Liberty corners.

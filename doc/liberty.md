@@ -7,6 +7,8 @@
 | tt | tt | 1.20 V | 25 C | res typ, cap typ |
 | ss | ss | 1.08 V | 125 C | res wcs, cap wcs |
 
+The library is characterised at 25 C and 125 C only. The ss corner does not bound the delays of the two 8T slices, which are slower cold and fail steps of the truth walk at ss, 1.08 V and -40 C. No cold corner is run by `make`, and cold corners come with the next release.
+
 ## Conventions
 
 The library follows the kit's own Liberty, so a flow can mix our cells with `sg13g2_stdcell` without rescaling anything.
@@ -25,7 +27,7 @@ Every cell has the full 7 by 7 grid. The plan allowed the slices fewer slew poin
 
 ## Arcs
 
-An adder slice has one conditional arc for each input and each state of the other two inputs in which the output follows it: four to S and two to CO for each of A, B and CI, 18 in all. Each is unate and carries its `when` and `sdf_cond`, so the pattern dependence that a datapath team is choosing on is in the library. A default arc without `when` follows the conditional ones for each pair of pins. At each table point it holds the slowest side state, with that state's own transition. It is non-unate for S and positive unate for CO. The default internal energy is the mean of the side states.
+An adder slice has one conditional arc for each input and each state of the other two inputs in which the output follows it: four to S and two to CO for each of A, B and CI, 18 in all. Each is unate and carries its `when` and `sdf_cond`, so the pattern dependence that a datapath team is choosing on is in the library. A default arc without `when` follows the conditional ones for each pair of pins. At each table point it holds the slowest side state, with that state's own transition. It is non-unate for S and positive unate for CO. The default internal energy is the mean of the side states. The tables hold the side inputs at ideal levels, while the 8T slices pass static current through their A and B pins, so behind a drive-1 operand driver the xnor8's falling carry is slower than its tables.
 
 Leakage is given for each of the eight input states, from one DC operating point of all eight copies, as the power that all sources deliver (inputs included). `cell_leakage_power` is their mean. The xnor8 slice's always-on pull-up shows here as microwatts in the states where it fights the core.
 
