@@ -258,8 +258,8 @@ std::vector<raw::Plot> Study::plots(const std::string& name, size_t copies) cons
     return found;
 }
 
-std::vector<State> Study::ends(const std::string& name, const std::vector<Copy>& copies, bool at_start) const {
-    auto found = plots(name, copies.size());
+std::vector<State> Study::ends(const std::vector<raw::Plot>& found, const std::string& name,
+                               const std::vector<Copy>& copies, bool at_start) const {
     std::vector<State> states;
     for (size_t n = 0; n < copies.size(); ++n) {
         State state;
@@ -302,8 +302,7 @@ characterise::EdgeReading Study::edge(const std::vector<raw::Plot>& plots, const
     }
 }
 
-void Study::measure(const std::string& name, const std::vector<Copy>& copies) {
-    auto found = plots(name, copies.size());
+void Study::measure(const std::vector<raw::Plot>& found, const std::string& name, const std::vector<Copy>& copies) {
     for (size_t n = 0; n < copies.size(); ++n) {
         unsigned from = copies[n].start.way.states.back(), moved = from ^ copies[n].to;
         if (moved & (moved - 1)) continue;
@@ -335,13 +334,14 @@ std::vector<pool::Job> Study::next(const std::string& init) {
             return stage("first", "one step from the DC point of each state", first_, true, init);
 
         case 1: {
-            auto starts = ends("first", first_, true), finished = ends("first", first_, false);
+            auto found = plots("first", first_.size());
+            auto starts = ends(found, "first", first_, true), finished = ends(found, "first", first_, false);
             for (size_t n = 0; n < first_.size(); ++n) {
                 unsigned from = first_[n].start.way.states[0];
                 if (!dc_.count(from)) dc_[from] = starts[n];
                 entered_[{from, first_[n].to}] = finished[n];
             }
-            measure("first", first_);
+            measure(found, "first", first_);
             // A two-step way whose first step leaves the DC point of its middle state is the one-step
             // way from there, and two that leave the same state share their second step.
             for (unsigned target = 0; target < count; ++target) {
@@ -363,9 +363,10 @@ std::vector<pool::Job> Study::next(const std::string& init) {
             std::map<unsigned, std::vector<State>> entered;
             for (const auto& [key, state] : entered_) entered[key.second].push_back(state);
             if (!second_.empty()) {
-                auto finished = ends("second", second_, false);
+                auto found = plots("second", second_.size());
+                auto finished = ends(found, "second", second_, false);
                 for (size_t n = 0; n < second_.size(); ++n) entered[second_[n].to].push_back(finished[n]);
-                measure("second", second_);
+                measure(found, "second", second_);
             }
             for (unsigned state = 0; state < count; ++state) {
                 std::vector<State> all{dc_.at(state)};
@@ -383,7 +384,7 @@ std::vector<pool::Job> Study::next(const std::string& init) {
         }
 
         case 3:
-            if (!survey_.empty()) measure("survey", survey_);
+            if (!survey_.empty()) measure(plots("survey", survey_.size()), "survey", survey_);
             choose();
             for (const auto& [key, picked] : picks_)
                 for (size_t pick : picked)

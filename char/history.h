@@ -86,7 +86,8 @@ private:
     std::vector<pool::Job> stage(const std::string& name, const std::string& title, const std::vector<Copy>& copies,
                                  bool nets, const std::string& init) const;
     std::vector<raw::Plot> plots(const std::string& name, size_t copies) const;
-    std::vector<State> ends(const std::string& name, const std::vector<Copy>& copies, bool at_start) const;
+    std::vector<State> ends(const std::vector<raw::Plot>& plots, const std::string& name,
+                            const std::vector<Copy>& copies, bool at_start) const;
     std::filesystem::path raw_file(const std::string& name, size_t copy) const;
     characterise::EdgeReading edge(const std::vector<raw::Plot>& plots, const std::string& name,
                                    const std::vector<Copy>& copies, size_t copy) const;
@@ -97,7 +98,7 @@ private:
         size_t input = 0;
         std::map<std::string, double> delays;
     };
-    void measure(const std::string& name, const std::vector<Copy>& copies);
+    void measure(const std::vector<raw::Plot>& plots, const std::string& name, const std::vector<Copy>& copies);
     const Measured* measured(const State& state, size_t input) const;
     void choose();
     void read_tables();
