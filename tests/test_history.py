@@ -9,7 +9,6 @@ import csv
 import os
 import shutil
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
@@ -26,13 +25,6 @@ SLEW = 0.0966e-9
 LOAD = 23.4e-15
 
 
-def kit_folder():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    assert shutil.which("ngspice"), "ngspice not found on PATH"
-    return Path(root) / "ihp-sg13g2"
-
-
 def sum_bit(state):
     return state[0] ^ state[1] ^ state[2]
 
@@ -41,10 +33,9 @@ def carry_bit(state):
     return (state[0] & state[1]) | (state[2] & (state[0] ^ state[1]))
 
 
-def sequence_delay(folder, cell, states, output, corner="tt", slew=SLEW, load=LOAD, hold=HOLD):
+def sequence_delay(kit, folder, cell, states, output, corner="tt", slew=SLEW, load=LOAD, hold=HOLD):
     """Delay of `output` on the last step of `states`, from the changing input's 50% point to the
     output's last 50% crossing in its new direction within 10 ns. Every earlier state is held `hold`."""
-    kit = kit_folder()
     netlist = EXTRACTED / f"{cell}.spice"
     assert netlist.is_file(), f"{netlist} missing; make extract writes it"
     mos, res, cap, temperature, vdd = CORNERS[corner]
@@ -100,13 +91,13 @@ def sequence_delay(folder, cell, states, output, corner="tt", slew=SLEW, load=LO
 
 # The xor8 slice's S fall in (A, B, CI) = (0, 0, 1) from its DC point and after CI rose from (0, 0, 0)
 
-def test_xor8_fall_is_slower_after_a_transition_than_from_dc(tmp_path):
+def test_xor8_fall_is_slower_after_a_transition_than_from_dc(kit, tmp_path):
     delays = {}
     for held in (0, 1, 10):
         folder = tmp_path / f"held{held}"
         folder.mkdir()
         states = [(0, 0, 1), (0, 0, 0)] if held == 0 else [(0, 0, 0), (0, 0, 1), (0, 0, 0)]
-        delays[held] = sequence_delay(folder, "ov_fa_xor8_1", states, "S", slew=0.0186e-9, hold=held * 1e-9)
+        delays[held] = sequence_delay(kit, folder, "ov_fa_xor8_1", states, "S", slew=0.0186e-9, hold=held * 1e-9)
     assert 0.3e-9 < delays[0] < 0.6e-9, delays
     assert delays[1] > 1.4 * delays[0], delays
     assert delays[10] == pytest.approx(delays[1], rel=0.05), delays
@@ -140,12 +131,12 @@ ROWS = [(point, arc, way) for point in POINTS for arc in ARCS for way in WAYS[ar
 
 
 @pytest.fixture(scope="module")
-def way_delays(tmp_path_factory):
+def way_delays(kit, tmp_path_factory):
     def simulate(row, folder):
         point, arc, way = row
         corner, slew, load = POINTS[point]
         cell, output = ARCS[arc][:2]
-        return sequence_delay(folder, cell, WAYS[arc][way], output, corner, slew * 1e-9, load * 1e-12)
+        return sequence_delay(kit, folder, cell, WAYS[arc][way], output, corner, slew * 1e-9, load * 1e-12)
 
     folders = [tmp_path_factory.mktemp("way") for _ in ROWS]
     with ThreadPoolExecutor(min(len(ROWS), len(os.sched_getaffinity(0)))) as pool:
@@ -227,17 +218,18 @@ def reported_way(corner, slew, arc):
 @pytest.mark.parametrize("corner, slew, load, arc", DISPUTED,
                          ids=[f"{corner} {arc[0]} {arc[2]}-{arc[1]} {arc[3]} {arc[4]} {slew} ns {load} pF"
                               for corner, slew, load, arc in DISPUTED])
-def test_table_is_the_reported_way(tmp_path, corner, slew, load, arc):
-    delay = sequence_delay(tmp_path, arc[0], reported_way(corner, slew, arc), arc[1], corner, slew * 1e-9, load * 1e-12)
+def test_table_is_the_reported_way(kit, tmp_path, corner, slew, load, arc):
+    way = reported_way(corner, slew, arc)
+    delay = sequence_delay(kit, tmp_path, arc[0], way, arc[1], corner, slew * 1e-9, load * 1e-12)
     table = table_value(corner, slew, load, arc, True)
     assert abs(table - delay) <= max(2e-12, 0.05 * delay), f"table {table * 1e12:.1f} ps, the way {delay * 1e12:.1f} ps"
 
 
-def test_reported_delay_is_its_way(tmp_path):
+def test_reported_delay_is_its_way(kit, tmp_path):
     """The ways report's slowest delay against a whole-sequence run of the way that it names."""
     arc = ARCS["xnor8 A-CO fall B&!CI"]
     reported = float(reported_line("tt", 0.0966, arc)["slowest_ps"]) * 1e-12
-    delay = sequence_delay(tmp_path, arc[0], reported_way("tt", 0.0966, arc), arc[1])
+    delay = sequence_delay(kit, tmp_path, arc[0], reported_way("tt", 0.0966, arc), arc[1])
     assert reported == pytest.approx(delay, rel=0.01), (reported, delay)
 
 
@@ -255,7 +247,7 @@ MIRROR = ("ov_fa_mirror_1", "S", "CI", "A&B", "fall")
 
 
 @pytest.mark.xfail(strict=True, reason="plan:liberty:mirror_history")
-def test_mirror_table_covers_its_slowest_way(tmp_path):
-    delay = sequence_delay(tmp_path, MIRROR[0], [(0, 1, 0), (1, 1, 1), (1, 1, 0)], "S", "tt", 0.0186e-9, 1e-15)
+def test_mirror_table_covers_its_slowest_way(kit, tmp_path):
+    delay = sequence_delay(kit, tmp_path, MIRROR[0], [(0, 1, 0), (1, 1, 1), (1, 1, 0)], "S", "tt", 0.0186e-9, 1e-15)
     table = table_value("tt", 0.0186, 0.001, MIRROR, True)
     assert table >= delay - max(2e-12, 0.05 * delay), f"table {table * 1e12:.1f} ps, after the way {delay * 1e12:.1f} ps"
