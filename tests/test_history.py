@@ -167,6 +167,41 @@ def test_table_covers_the_way(way_delays, row, conditional):
     assert table >= delay - max(2e-12, 0.05 * delay), f"table {table * 1e12:.1f} ps, after the way {delay * 1e12:.1f} ps"
 
 
+
+# The xor8 CI to S rise under !A&!B after B and CI fell together from the DC point of (0,1,1). The
+# delay depends on how long (0,0,0) was held, because the first XOR's output leaks down slowly
+# there, and the tables must cover every hold from the moment the outputs settle.
+
+HELD = [(corner, hold) for corner in ("tt", "ss") for hold in (1, 3, 10)]
+HELD_ARC = ("ov_fa_xor8_1", "S", "CI", "!A&!B", "rise")
+
+
+@pytest.fixture(scope="module")
+def held_delays(kit, tmp_path_factory):
+    def simulate(row, folder):
+        corner, hold = row
+        states = [(0, 1, 1), (0, 0, 0), (0, 0, 1)]
+        return sequence_delay(kit, folder, HELD_ARC[0], states, "S", corner, hold=hold * 1e-9)
+
+    folders = [tmp_path_factory.mktemp("held") for _ in HELD]
+    with ThreadPoolExecutor(min(len(HELD), len(os.sched_getaffinity(0)))) as pool:
+        return dict(zip(HELD, pool.map(simulate, HELD, folders)))
+
+
+def held_marks(corner, hold):
+    if hold < 10:
+        return [pytest.mark.xfail(strict=True, reason="plan:liberty:hold")]
+    return []
+
+
+@pytest.mark.parametrize("conditional", [True, False], ids=["conditional", "default"])
+@pytest.mark.parametrize("row", [pytest.param(row, marks=held_marks(*row)) for row in HELD],
+                         ids=[f"{corner} held {hold} ns" for corner, hold in HELD])
+def test_table_covers_the_hold(held_delays, row, conditional):
+    table = table_value(row[0], 0.0966, 0.0234, HELD_ARC, conditional)
+    delay = held_delays[row]
+    assert table >= delay - max(2e-12, 0.05 * delay), f"table {table * 1e12:.1f} ps, after the hold {delay * 1e12:.1f} ps"
+
 # The points where signoff's arcs check times an arc from DC points alone and finds it faster than
 # the table (the tool rows of signoff/pending): there the table must be the delay after the way that
 # ovchar's ways report names for that arc and slew.
