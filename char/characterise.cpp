@@ -171,8 +171,8 @@ std::map<std::string, std::string> transient_values(const Settings& settings) {
     };
 }
 
-Timeline timeline(const Settings& settings, double slew) {
-    double ramp = slew / 0.6, start = 0.1e-9;
+Timeline timeline(const Settings& settings, double slew, double start) {
+    double ramp = slew / 0.6;
     Timeline line;
     line.rise_start = start;
     line.rise_mid = start + 0.5 * ramp;

@@ -36,6 +36,12 @@ struct Settings {
     std::vector<std::string> history;           // cells timed from the slowest way into each starting state
     size_t survey_load = 1;                     // index into loads: the one-copy runs that rank the ways
     double same_state = 2e-3;                   // V: end states closer than this at every net are one
+    // s: the holds after which a way leaves its last state, 0 for as soon as the outputs settle; those
+    // of them that the survey times for every way, and after which a two-step way leaves its middle state
+    std::vector<double> way_holds = {0, 1e-9, 3e-9, 10e-9, 30e-9};
+    std::vector<double> coarse_holds = {0, 10e-9};
+    std::vector<double> middle_holds = {0};
+    double refine_margin = 0.15;                // the other holds of a way within this of an arc's slowest
 };
 
 // What one copy gives for one input edge.
@@ -60,7 +66,8 @@ struct Choice {
     double slew = 0;
     size_t classes = 0;         // distinct states that the ways into `from` leave
     std::string way;            // the slowest of them
-    double slowest = 0, fastest = 0;  // delay over the classes at the survey load
+    double slowest = 0, fastest = 0;  // delay over the timed classes at the survey load
+    size_t timed = 0;           // classes timed for this arc
 };
 
 // One transient: an input rises then falls with the side inputs held, seven loaded copies.
@@ -83,7 +90,7 @@ std::map<std::string, std::string> transient_values(const Settings& settings);
 struct Timeline {
     double rise_start, rise_mid, fall_start, fall_mid, stop;
 };
-Timeline timeline(const Settings& settings, double slew);
+Timeline timeline(const Settings& settings, double slew, double start = 0.1e-9);
 
 // Each table point's slowest side state, taken whole: its delay and its transition. Ties go to
 // the first. `states` holds one arc a side state, all with the same table shape.

@@ -3,6 +3,7 @@
 
 #include <filesystem>
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -12,10 +13,13 @@
 
 namespace history {
 
-// A way into a state: the DC point of states[0], then every later state entered in turn and held.
-// The last state is the one that the way leads into.
+// A way into a state: the DC point of states[0], then every later state entered in turn. Each
+// entered state is held from the end of its ramp until the next ramp starts, holds[k - 1] for
+// states[k], which a study fills in as it runs the way. The last state is the one that the way
+// leads into.
 struct Way {
     std::vector<unsigned> states;
+    std::vector<double> holds;  // s
 };
 
 // Every way into `target` over `inputs` inputs, in a fixed order: its own DC point, one step from
@@ -23,14 +27,16 @@ struct Way {
 // (back to the target included). Seventeen for three inputs.
 std::vector<Way> ways(unsigned target, size_t inputs);
 
-// "DC 011", "011 > 110", "011 > 111 > 110", with the inputs in the cell's order
+// "DC 011", "011 > 110 (0.42 ns)", "011 > 111 (0.5 ns) > 110 (0.61 ns)", with the inputs in the
+// cell's order and each hold that the way has
 std::string describe(const Way& way, size_t inputs);
 
-// A cell's charge at the end of a way: every net of the cell and its outputs, in volts. A way of
-// one state is that state's DC point.
+// A cell's charge where a way leaves it: every net of the cell and its outputs, in volts. A way of
+// one state is that state's DC point, the end of the longest hold.
 struct State {
     Way way;
     std::map<std::string, double> volts;
+    size_t sample = 0;  // the way hold, by its index in the settings, after which the way left it
 };
 
 // Whether two states of one input state agree within `tolerance` volts at every net.
@@ -38,6 +44,11 @@ bool same(const State& first, const State& second, double tolerance);
 
 // The first state of each class of states that agree within `tolerance`, in the order given.
 std::vector<State> distinct(const std::vector<State>& states, double tolerance);
+
+// Of the ways given with the delay of each output that they time, those whose delay of some
+// output comes within `margin` (a fraction) of that output's slowest.
+using Timed = std::pair<std::string, std::map<std::string, double>>;
+std::set<std::string> near(const std::vector<Timed>& timed, double margin);
 
 // Index of the largest value; ties go to the first.
 size_t slowest(const std::vector<double>& delays);
@@ -48,12 +59,14 @@ std::vector<std::string> internal_nets(const std::string& netlist, const std::st
 // The ways report as CSV, one line an output edge and slew.
 std::string report(const std::vector<characterise::Choice>& choices);
 
-// rounds of runs that a study takes: one step from each DC point, the second steps, the survey, the tables
-constexpr size_t stages = 4;
+// rounds of runs that a study takes: one step from each DC point, the second steps, the survey of
+// the coarse holds, the other holds near the slowest, the tables
+constexpr size_t stages = 5;
 
 // One cell at one slew. Each call of next() reads the runs of the stage before and writes the
 // decks of the next: the states that one step from each DC point leaves, the states of the two-step
-// ways, a one-copy run at the survey load from every distinct state, and the table runs from the
+// ways, a one-copy run at the survey load from every distinct state of the coarse holds, the same
+// from the other holds of the ways that came near the slowest, and the table runs from the
 // slowest. It gives no more jobs once the table runs are read.
 class Study {
 public:
@@ -74,6 +87,10 @@ private:
     // copies, so a stage is split into decks of this size.
     static constexpr size_t deck_copies = 14;
 
+    // s: where every copy's input ramp starts, short so that a copy started from a state adds
+    // little to its hold
+    static constexpr double restart = 10e-12;
+
     // one copy in a deck: from a state, one step of the inputs, at one load
     struct Copy {
         State start;  // a way of one state starts at that state's DC point, any other from its volts
@@ -82,26 +99,40 @@ private:
     };
 
     bool output(const std::string& net) const;
+    characterise::Timeline timeline() const;
+    double stop(bool nets) const;
     std::string deck(const std::string& title, const std::vector<Copy>& copies, bool nets) const;
     std::vector<pool::Job> stage(const std::string& name, const std::string& title, const std::vector<Copy>& copies,
                                  bool nets, const std::string& init) const;
-    std::vector<raw::Plot> plots(const std::string& name, size_t copies) const;
-    std::vector<State> ends(const std::vector<raw::Plot>& plots, const std::string& name,
-                            const std::vector<Copy>& copies, bool at_start) const;
+    std::vector<raw::Plot> plots(const std::string& name, size_t copies, bool nets) const;
+    std::vector<State> starts(const std::vector<raw::Plot>& plots, const std::string& name,
+                              const std::vector<Copy>& copies) const;
+    std::vector<std::vector<State>> ends(const std::vector<raw::Plot>& plots, const std::string& name,
+                                         const std::vector<Copy>& copies) const;
     std::filesystem::path raw_file(const std::string& name, size_t copy) const;
     characterise::EdgeReading edge(const std::vector<raw::Plot>& plots, const std::string& name,
                                    const std::vector<Copy>& copies, size_t copy) const;
 
-    // delays at the survey load of the outputs that one step of one input switches, from a state
+    // one step of one input from a state, at the survey load
     struct Measured {
         State start;
         size_t input = 0;
-        std::map<std::string, double> delays;
+        characterise::EdgeReading reading;
     };
     void measure(const std::vector<raw::Plot>& plots, const std::string& name, const std::vector<Copy>& copies);
     const Measured* measured(const State& state, size_t input) const;
+    bool coarse(const State& state) const;
+    void refine();
     void choose();
     void read_tables();
+
+    // one table row: a copy a load, or -1 where the state's survey run serves
+    struct Row {
+        unsigned from = 0;
+        size_t input = 0;
+        State start;
+        std::vector<long> copies;
+    };
 
     const characterise::Settings& settings_;
     logic::Cell cell_;
@@ -111,10 +142,13 @@ private:
     std::string template_;
     int step_ = 0;
 
-    std::vector<Copy> first_, second_, survey_, table_;
+    std::vector<Copy> first_, second_, survey_, refine_, table_;
+    std::vector<Row> rows_;
     std::vector<Measured> measured_;
     std::map<unsigned, State> dc_;                          // by input state, with its volts
-    std::map<std::pair<unsigned, unsigned>, State> entered_;  // (from, to): one step from the DC point
+    // (from, to): one step from the DC point, at each way hold
+    std::map<std::pair<unsigned, unsigned>, std::vector<State>> entered_;
+    std::vector<size_t> middle_;  // indices of the middle holds in way_holds
     std::map<unsigned, std::vector<State>> classes_;          // by input state; the DC point first
     std::map<std::pair<unsigned, size_t>, std::vector<size_t>> picks_;  // (state, input): classes for the tables
     std::map<std::pair<size_t, unsigned>, characterise::Reading> readings_;

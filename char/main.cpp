@@ -230,10 +230,21 @@ int liberty_file(const std::vector<std::string>& args) {
     if (!settings.history.empty()) {
         std::string names;
         for (const auto& name : settings.history) names += (names.empty() ? "" : ", ") + name;
+        // "as soon as the outputs settle or after 1, 3 or 10 ns"
+        auto holds = [](const std::vector<double>& list) {
+            std::string settle, after;
+            for (size_t k = 0; k < list.size(); ++k) {
+                if (list[k] <= 0) settle = "as soon as the outputs settle";
+                else after += (after.empty() ? "" : k + 1 == list.size() ? " or " : ", ") + liberty_number(list[k] * 1e9);
+            }
+            if (!after.empty()) after = "after " + after + " ns";
+            return settle + (settle.empty() || after.empty() ? "" : " or ") + after;
+        };
         library.comments.push_back(
             "The arcs of " + names + " start from the slowest of the DC point, one step from each other state's DC "
-            "point and every two single-input steps, each state held " + liberty_number(settings.hold * 1e9) +
-            " ns; the ways report of the same run names the way of each arc and slew.");
+            "point and every two single-input steps. Each way leaves its last state " + holds(settings.way_holds) +
+            " and its middle state " + holds(settings.middle_holds) +
+            ". The ways report of the same run names the way of each arc and slew.");
     }
     std::string text;
     try {

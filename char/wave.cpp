@@ -80,6 +80,34 @@ double excess(const std::vector<double>& time, const std::vector<double>& y, dou
     return integral(time, y, from, to) - standing * (to - from);
 }
 
+double settled(const std::vector<double>& time, const std::vector<double>& y, double final, double band, double from) {
+    if (time.size() != y.size() || time.size() < 2) throw Error("no waveform to read");
+    auto outside = [&](size_t j) { return std::abs(y[j] - final) > band; };
+    if (outside(time.size() - 1))
+        throw Error("ends at " + std::to_string(y.back()) + " V, outside " + std::to_string(band) + " V of " +
+                    std::to_string(final) + " V");
+    if (from >= time.back()) throw Error("nothing to read after " + std::to_string(from) + " s");
+    size_t j = time.size() - 1;
+    while (j > 0 && time[j - 1] > from && !outside(j - 1)) --j;
+    if (j == 0 || !outside(j - 1)) return from;
+
+    // y[j - 1] is outside and y[j] inside: where the straight line between them meets the band
+    double edge = final + (y[j - 1] > final ? band : -band);
+    double t = time[j - 1] + (edge - y[j - 1]) * (time[j] - time[j - 1]) / (y[j] - y[j - 1]);
+    return std::max(t, from);
+}
+
+double still(const std::vector<double>& time, const std::vector<double>& y, double rate, double from) {
+    if (time.size() != y.size() || time.size() < 2) throw Error("no waveform to read");
+    // Points a rounding error apart make any difference look fast, so a step spans 1 ps at least.
+    for (size_t j = time.size() - 1; j > 0 && time[j] > from; --j) {
+        size_t i = j - 1;
+        while (i > 0 && time[j] - time[i] < 1e-12) --i;
+        if (std::abs(y[j] - y[i]) > rate * (time[j] - time[i])) return time[j];
+    }
+    return from;
+}
+
 Edge edge(const std::vector<double>& time, const std::vector<double>& y, bool rising, double vdd, double from,
           double mid, double to) {
     const char* way = rising ? "rise" : "fall";

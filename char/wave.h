@@ -30,6 +30,16 @@ double integral(const std::vector<double>& time, const std::vector<double>& y, d
 // 1 fF load with 100 ps steps, while its charge stays right.
 double excess(const std::vector<double>& time, const std::vector<double>& y, double from, double to);
 
+// The moment from which y stays within `band` of `final`, searched from `from`: `from` itself when
+// it never leaves the band, otherwise where it last enters it, linear between points. Throws when y
+// ends outside the band.
+double settled(const std::vector<double>& time, const std::vector<double>& y, double final, double band, double from);
+
+// The moment from which y moves no faster than `rate` (V/s), searched from `from`: `from` itself
+// when it never does, otherwise the end of the last step between points, of 1 ps or more, that is
+// faster.
+double still(const std::vector<double>& time, const std::vector<double>& y, double rate, double from);
+
 // One output edge after an input edge that starts at `from`; the next input edge starts at `to`.
 struct Edge {
     double delay;  // from the input's 50% at `mid` to the output's last 50% crossing

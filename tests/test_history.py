@@ -1,12 +1,13 @@
 """Delays of the adder slices after a given sequence of input states, against the committed Liberty.
 
 The pass-transistor cores hold charge, so an arc's delay depends on how its starting state was
-reached. Each run here starts at the DC point of the first state, enters every further state with
-the Liberty's driver (a straight ramp of slew / 0.6) and holds it 10 ns, as ovchar does. The last
-state change is the arc that is timed.
+reached and how long it was held. Each run here starts at the DC point of the first state and
+enters every further state with the Liberty's driver (a straight ramp of slew / 0.6), holding it
+10 ns unless a test gives other holds. The last state change is the arc that is timed.
 """
 import csv
 import os
+import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 
@@ -35,12 +36,17 @@ def carry_bit(state):
 
 def sequence_delay(kit, folder, cell, states, output, corner="tt", slew=SLEW, load=LOAD, hold=HOLD):
     """Delay of `output` on the last step of `states`, from the changing input's 50% point to the
-    output's last 50% crossing in its new direction within 10 ns. Every earlier state is held `hold`."""
+    output's last 50% crossing in its new direction within 10 ns. Each state after the first is held
+    `hold`, or its own entry of `hold` where that is a list, from the end of its ramp to the next."""
     netlist = EXTRACTED / f"{cell}.spice"
     assert netlist.is_file(), f"{netlist} missing; make extract writes it"
     mos, res, cap, temperature, vdd = CORNERS[corner]
     ramp = slew / 0.6
-    edges = [START + k * (ramp + hold) for k in range(len(states) - 1)]
+    holds = list(hold) if isinstance(hold, (list, tuple)) else [hold] * (len(states) - 2)
+    assert len(holds) == len(states) - 2, f"{len(holds)} holds for {len(states) - 2} entered states"
+    edges = [START]
+    for held in holds:
+        edges.append(edges[-1] + ramp + held)
     stop = edges[-1] + ramp + HOLD
     changed = [k for k in range(3) if states[-1][k] != states[-2][k]]
     assert len(changed) == 1, f"the last step of {states} changes {len(changed)} inputs"
@@ -188,31 +194,57 @@ def held_delays(kit, tmp_path_factory):
         return dict(zip(HELD, pool.map(simulate, HELD, folders)))
 
 
-def held_marks(corner, hold):
-    if hold < 10:
-        return [pytest.mark.xfail(strict=True, reason="plan:liberty:hold")]
-    return []
-
-
 @pytest.mark.parametrize("conditional", [True, False], ids=["conditional", "default"])
-@pytest.mark.parametrize("row", [pytest.param(row, marks=held_marks(*row)) for row in HELD],
-                         ids=[f"{corner} held {hold} ns" for corner, hold in HELD])
+@pytest.mark.parametrize("row", HELD, ids=[f"{corner} held {hold} ns" for corner, hold in HELD])
 def test_table_covers_the_hold(held_delays, row, conditional):
     table = table_value(row[0], 0.0966, 0.0234, HELD_ARC, conditional)
     delay = held_delays[row]
     assert table >= delay - max(2e-12, 0.05 * delay), f"table {table * 1e12:.1f} ps, after the hold {delay * 1e12:.1f} ps"
 
+
+# The widest arc of the xor8 slice, CI to S falling under !A&!B after CI and A changed together from
+# the DC point of (1,0,0), grows slower with the hold in (0,0,1) up to some tens of nanoseconds and
+# only then falls back towards the DC point. The tables must cover it over that whole range.
+
+LONG = [(corner, slew, hold) for corner, slew in (("tt", 0.0186), ("ss", 0.0966)) for hold in (1, 3, 10, 30, 60, 100)]
+LONG_ARC = ("ov_fa_xor8_1", "S", "CI", "!A&!B", "fall")
+
+
+@pytest.fixture(scope="module")
+def long_delays(kit, tmp_path_factory):
+    def simulate(row, folder):
+        corner, slew, hold = row
+        states = [(1, 0, 0), (0, 0, 1), (0, 0, 0)]
+        return sequence_delay(kit, folder, LONG_ARC[0], states, "S", corner, slew * 1e-9, hold=hold * 1e-9)
+
+    folders = [tmp_path_factory.mktemp("long") for _ in LONG]
+    with ThreadPoolExecutor(min(len(LONG), len(os.sched_getaffinity(0)))) as pool:
+        return dict(zip(LONG, pool.map(simulate, LONG, folders)))
+
+
+@pytest.mark.parametrize("conditional", [True, False], ids=["conditional", "default"])
+@pytest.mark.parametrize("row", LONG, ids=[f"{corner} {slew} ns held {hold} ns" for corner, slew, hold in LONG])
+def test_table_covers_the_long_hold(long_delays, row, conditional):
+    table = table_value(row[0], row[1], 0.0234, LONG_ARC, conditional)
+    delay = long_delays[row]
+    assert table >= delay - max(2e-12, 0.05 * delay), f"table {table * 1e12:.1f} ps, after the hold {delay * 1e12:.1f} ps"
+
 # The points where signoff's arcs check times an arc from DC points alone and finds it faster than
-# the table (the tool rows of signoff/pending): there the table must be the delay after the way that
-# ovchar's ways report names for that arc and slew.
+# the table (the tool rows of signoff/pending): there the table must be the slowest delay after the
+# way that ovchar's ways report names for that arc and slew.
 
 DISPUTED = [
+    ("tt", 0.0966, 0.18, ("ov_fa_xor8_1", "S", "A", "!B&!CI", "rise")),
     ("tt", 0.0186, 0.0234, ("ov_fa_xor8_1", "S", "CI", "!A&!B", "fall")),
-    ("ss", 1.263, 0.039, ("ov_fa_xor8_1", "S", "CI", "!A&!B", "fall")),
     ("tt", 0.0186, 0.039, ("ov_fa_xor8_1", "S", "CI", "!A&!B", "rise")),
-    ("ss", 0.174, 0.18, ("ov_fa_xor8_1", "S", "CI", "!A&!B", "rise")),
+    ("tt", 0.0186, 0.0648, ("ov_fa_xor8_1", "CO", "B", "!A&CI", "rise")),
     ("ss", 0.174, 0.0648, ("ov_fa_xor8_1", "S", "A", "!B&!CI", "rise")),
+    ("ss", 0.174, 0.0234, ("ov_fa_xor8_1", "S", "CI", "!A&!B", "rise")),
+    ("ss", 0.0966, 0.3, ("ov_fa_xor8_1", "S", "CI", "A&B", "fall")),
+    ("ss", 1.263, 0.039, ("ov_fa_xor8_1", "S", "CI", "!A&!B", "fall")),
+    ("ss", 0.174, 0.18, ("ov_fa_xor8_1", "S", "CI", "!A&!B", "rise")),
     ("tt", 0.0966, 0.039, ("ov_fa_xnor8_1", "S", "B", "A&CI", "fall")),
+    ("ss", 0.0966, 0.039, ("ov_fa_xnor8_1", "S", "CI", "!A&!B", "rise")),
 ]
 
 
@@ -241,21 +273,34 @@ def reported_line(corner, slew, arc):
 
 
 def reported_way(corner, slew, arc):
-    """The input states of the way that the ways report names for the arc and slew, as (A, B, CI)."""
+    """The input states of the way that the ways report names for the arc and slew, as (A, B, CI),
+    and the hold of each state after the first."""
     before, after = arc_step(arc)
     line = reported_line(corner, slew, arc)
     words = line["slowest_way"].removeprefix("DC ").split(" > ")
-    states = [tuple(int(bit) for bit in word) for word in words]
-    assert states[-1] == before, line
-    return states + [after]
+    found = [re.fullmatch(r"([01]{3})(?: \(([0-9.e+-]+) ns\))?", word) for word in words]
+    assert all(found), line
+    states = [tuple(int(bit) for bit in match.group(1)) for match in found]
+    holds = [float(match.group(2)) * 1e-9 for match in found[1:]]
+    assert states[-1] == before and all(match.group(2) for match in found[1:]), line
+    return states + [after], holds
 
 
 @pytest.mark.parametrize("corner, slew, load, arc", DISPUTED,
                          ids=[f"{corner} {arc[0]} {arc[2]}-{arc[1]} {arc[3]} {arc[4]} {slew} ns {load} pF"
                               for corner, slew, load, arc in DISPUTED])
 def test_table_is_the_reported_way(kit, tmp_path, corner, slew, load, arc):
-    way = reported_way(corner, slew, arc)
-    delay = sequence_delay(kit, tmp_path, arc[0], way, arc[1], corner, slew * 1e-9, load * 1e-12)
+    # The report's last hold is the shortest at 23.4 fF. A heavier load settles later, so the way
+    # also runs with that state held up to 10 ns, and the table must be the slowest of these.
+    way, holds = reported_way(corner, slew, arc)
+    lasts = sorted({holds[-1]} | {hold for hold in (0.5e-9, 1e-9, 3e-9, 10e-9) if hold > holds[-1]}) if holds else [None]
+    delays = []
+    for last in lasts:
+        folder = tmp_path / f"held{len(delays)}"
+        folder.mkdir()
+        delays.append(sequence_delay(kit, folder, arc[0], way, arc[1], corner, slew * 1e-9, load * 1e-12,
+                                     holds[:-1] + [last] if holds else []))
+    delay = max(delays)
     table = table_value(corner, slew, load, arc, True)
     assert abs(table - delay) <= max(2e-12, 0.05 * delay), f"table {table * 1e12:.1f} ps, the way {delay * 1e12:.1f} ps"
 
@@ -264,7 +309,8 @@ def test_reported_delay_is_its_way(kit, tmp_path):
     """The ways report's slowest delay against a whole-sequence run of the way that it names."""
     arc = ARCS["xnor8 A-CO fall B&!CI"]
     reported = float(reported_line("tt", 0.0966, arc)["slowest_ps"]) * 1e-12
-    delay = sequence_delay(kit, tmp_path, arc[0], reported_way("tt", 0.0966, arc), arc[1])
+    way, holds = reported_way("tt", 0.0966, arc)
+    delay = sequence_delay(kit, tmp_path, arc[0], way, arc[1], hold=holds)
     assert reported == pytest.approx(delay, rel=0.01), (reported, delay)
 
 

@@ -420,6 +420,97 @@ def test_excess_ignores_a_ripple_that_changes_sign_every_step(driver):
         0.5 * (1e-3 + 4e-6) * 2e-12, rel=1e-2, abs=0)
 
 
+def settled(driver, curve, final, band, start):
+    times, values = curve
+    text = (f"settled {final!r} {band!r} {start!r}\ntime {' '.join(map(repr, times))}\n"
+            f"value {' '.join(map(repr, values))}\n")
+    result = run([str(driver("wave_cases"))], input=text)
+    assert result.returncode == 0, result.stderr
+    if result.stdout.startswith("refused: "):
+        return result.stdout.strip()
+    words = result.stdout.split()
+    assert len(words) == 2 and words[0] == "settled", result.stdout
+    return float(words[1])
+
+
+@pytest.mark.parametrize("final, start, end", [(VDD, 0.0, VDD), (0.0, VDD, 0.0)], ids=["rise", "fall"])
+def test_settled_where_a_ramp_enters_the_band(driver, final, start, end):
+    # a 1 ns ramp from 1.2 ns reaches 10% of its rail 0.9 ns in
+    found = settled(driver, ramp(start, end, length=1e-9), final, 0.1 * VDD, 0.0)
+    assert found == pytest.approx(2.1e-9, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("end, refused", [(0.89 * VDD, True), (0.91 * VDD, False)], ids=["0.89", "0.91"])
+def test_settled_needs_the_band_at_the_end(driver, end, refused):
+    found = settled(driver, ramp(0.0, end), VDD, 0.1 * VDD, 0.0)
+    assert isinstance(found, str) == refused, found
+    if refused:
+        assert "outside" in found
+
+
+@pytest.mark.parametrize("bump, leaves", [(0.89 * VDD, True), (0.91 * VDD, False)], ids=["out to 0.89", "in at 0.91"])
+def test_settled_takes_the_last_entry(driver, bump, leaves):
+    # the output reaches its rail at 1.5 ns, then dips to `bump` at 5 ns and is back 50 ps later
+    curve = waveform([(0.0, 0.0), (1.2e-9, 0.0), (1.5e-9, VDD), (4.95e-9, VDD), (5e-9, bump), (5.05e-9, VDD)])
+    found = settled(driver, curve, VDD, 0.1 * VDD, 0.0)
+    if leaves:
+        assert found == pytest.approx(5e-9 + 50e-12 * 0.01 / 0.11, rel=1e-9, abs=0)
+    else:
+        assert found == pytest.approx(1.47e-9, rel=1e-9, abs=0)
+
+
+def test_settled_from_a_later_start(driver):
+    # inside the band from 1.47 ns: a start after that is its own answer, one before it is not
+    curve = ramp(0.0, VDD)
+    assert settled(driver, curve, VDD, 0.1 * VDD, 3e-9) == 3e-9
+    assert settled(driver, curve, VDD, 0.1 * VDD, 1.3e-9) == pytest.approx(1.47e-9, rel=1e-9, abs=0)
+
+
+def test_settled_on_one_point_is_refused(driver):
+    assert "no waveform" in settled(driver, ([0.0], [VDD]), VDD, 0.1 * VDD, 0.0)
+
+
+def test_settled_after_the_end_is_refused(driver):
+    assert "nothing to read" in settled(driver, ramp(0.0, VDD), VDD, 0.1 * VDD, 13e-9)
+
+
+def still(driver, curve, rate, start):
+    times, values = curve
+    text = (f"still {rate!r} {start!r}\ntime {' '.join(map(repr, times))}\n"
+            f"value {' '.join(map(repr, values))}\n")
+    result = run([str(driver("wave_cases"))], input=text)
+    assert result.returncode == 0, result.stderr
+    if result.stdout.startswith("refused: "):
+        return result.stdout.strip()
+    words = result.stdout.split()
+    assert len(words) == 2 and words[0] == "still", result.stdout
+    return float(words[1])
+
+
+@pytest.mark.parametrize("drift, moving", [(0.119, False), (0.121, True)], ids=["0.119 V/ns", "0.121 V/ns"])
+def test_still_where_the_last_fast_step_ends(driver, drift, moving):
+    # a 0.3 ns ramp from 1.2 ns, then a drift of `drift` V/ns from 2 ns to 4 ns, judged at 0.12 V/ns
+    curve = waveform([(0.0, 0.0), (1.2e-9, 0.0), (1.5e-9, 0.6), (2e-9, 0.6), (4e-9, 0.6 + 2 * drift)])
+    found = still(driver, curve, 0.12e9, 0.0)
+    assert found == pytest.approx(4e-9 if moving else 1.5e-9, rel=1e-9, abs=0)
+
+
+def test_still_from_a_later_start(driver):
+    curve = waveform([(0.0, 0.0), (1.2e-9, 0.0), (1.5e-9, 0.6)])
+    assert still(driver, curve, 0.12e9, 3e-9) == 3e-9
+    assert still(driver, curve, 0.12e9, 1.3e-9) == pytest.approx(1.5e-9, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("direction", [1, -1], ids=["rising", "falling"])
+def test_still_takes_either_direction(driver, direction):
+    curve = waveform([(0.0, 0.6), (1.2e-9, 0.6), (1.5e-9, 0.6 + direction * 0.5)])
+    assert still(driver, curve, 0.12e9, 0.0) == pytest.approx(1.5e-9, rel=1e-9, abs=0)
+
+
+def test_still_on_one_point_is_refused(driver):
+    assert "no waveform" in still(driver, ([0.0], [0.6]), 0.12e9, 0.0)
+
+
 # the inverter run and its raw files
 def test_inverter_liberty(inverter, driver, tmp_path):
     result = run([str(driver("liberty_sample")), "read", str(inverter.lib)])

@@ -1,6 +1,8 @@
 """The ways into a state, the classes of the states they leave, the slowest pick and a cell's own nets."""
 import csv
+import re
 import shutil
+import struct
 
 import pytest
 
@@ -40,6 +42,16 @@ def test_ways_of_the_issue_are_among_them(driver, target, way):
     assert way in ask(driver, "ways", target, 3)
 
 
+@pytest.mark.parametrize("states, holds, text", [
+    ("3", "", "DC 110"),
+    ("0,3", "0.4213e-9", "000 > 110 (0.421 ns)"),
+    ("6,7,3", "10e-9,0.5e-9", "011 > 111 (10 ns) > 110 (0.5 ns)"),
+    ("6,7,3", "", "011 > 111 > 110"),
+])
+def test_a_way_reads_with_its_holds(driver, states, holds, text):
+    assert ask(driver, "describe", 3, states, *([holds] if holds else [])) == [text]
+
+
 @pytest.mark.parametrize("gap, same", [(0.9e-3, "1"), (1.1e-3, "0"), (-1.1e-3, "0")])
 def test_states_are_one_within_the_tolerance(driver, gap, same):
     assert ask(driver, "same", 1e-3, "h=0.5,cc=1.1", f"h=0.5,cc={1.1 + gap}") == [same]
@@ -56,6 +68,25 @@ def test_states_with_other_nets_are_refused(driver):
 ])
 def test_distinct_keeps_the_first_of_each_class(driver, order, kept):
     assert ask(driver, "distinct", 1e-3, *order) == kept
+
+
+@pytest.mark.parametrize("slower, kept", [(1.176, ["fast", "slow"]), (1.177, ["slow"])], ids=["inside", "outside"])
+@pytest.mark.parametrize("order", [1, -1], ids=["slowest last", "slowest first"])
+def test_near_takes_the_ways_within_the_margin(driver, slower, kept, order):
+    # 1.0 is within 0.15 of 1.176 (0.9996 and up) and not of 1.177 (1.00045 and up)
+    ways = ["fast=S:1.0", f"slow=S:{slower}"][::order]
+    assert ask(driver, "near", 0.15, *ways) == kept
+
+
+def test_near_judges_each_output_on_its_own(driver):
+    # fast is far behind on S but the slowest on CO
+    assert ask(driver, "near", 0.15, "fast=S:1.0,CO:3.0", "slow=S:2.0,CO:2.0") == ["fast", "slow"]
+    assert ask(driver, "near", 0.15, "fast=S:1.0", "slow=S:2.0,CO:2.0") == ["slow"]
+
+
+def test_near_of_negative_delays(driver):
+    # -0.1 is the slowest and 0.15 of it is 0.015
+    assert ask(driver, "near", 0.15, "a=S:-0.114", "b=S:-0.116", "c=S:-0.1") == ["a", "c"]
 
 
 @pytest.mark.parametrize("delays, index", [((1, 3), "1"), ((3, 1), "0"), ((2, 2), "0"), ((1, 2, 2), "1")])
@@ -161,6 +192,30 @@ def test_broken_history_run_is_refused(inverter, history, tmp_path, name, garble
     GARBLES[garble](broken)
     line = check_refused(run(history_command(inverter, work, out, reuse=True)), out)
     assert str(broken) in line
+
+
+def set_last_point(path, vector, value):
+    """Puts `value` at the last point of one vector of a binary raw file."""
+    data = bytearray(path.read_bytes())
+    marker = data.index(b"Binary:\n") + len(b"Binary:\n")
+    head = data[:marker].decode()
+    count = int(re.search(r"No\. Variables: *([0-9]+)", head).group(1))
+    points = int(re.search(r"No\. Points: *([0-9]+)", head).group(1))
+    names = re.findall(r"^\t([0-9]+)\t(\S+)\t", head, re.MULTILINE)
+    index = [int(number) for number, name in names if name == vector]
+    assert len(index) == 1, f"{vector} is in {path} {len(index)} times"
+    start = marker + 8 * (count * (points - 1) + index[0])
+    data[start:start + 8] = struct.pack("<d", value)
+    path.write_bytes(bytes(data))
+
+
+def test_history_way_that_does_not_settle_is_refused(inverter, history, tmp_path):
+    # the first copy enters A = 0, where Y must end high
+    work, out = copy_history(history, tmp_path)
+    broken = work / HISTORY_RAW[0]
+    set_last_point(broken, "v(y_0)", 0.6)
+    line = check_refused(run(history_command(inverter, work, out, reuse=True)), out)
+    assert str(broken) in line and "Y does not settle from DC 1 to 0" in line, line
 
 
 def test_history_run_that_stops_short_is_refused(inverter, history, tmp_path):
