@@ -9,8 +9,8 @@ corrected for every case they could show (R1 to R8). A second set of cases
 nothing simulated. A third set (T1 to T5) came from short schematic runs on
 the revised plan, a fourth (U1 to U7) from measuring the first drawn
 slices and from runs of the comparison and array cases on them, and a fifth
-(V1 and V2) from timing the 8T slices after other ways into their states
-and at a cold corner. The table gives each failing case, its severity, the fix or
+(V1 to V3) from timing the 8T slices after other ways into their states,
+at a cold corner and after short holds. The table gives each failing case, its severity, the fix or
 the reason for none, and what covers it. Where the covering part is not built
 yet, it names the issue that will build it and the row in ``signoff/pending``
 where the item waits. Later changes to the architecture go through the same
@@ -388,7 +388,8 @@ kind of review and are added here.
        driver (``doc/liberty.md``). The cost is listed in pending row
        ``plan:budget:liberty``. The mirror slice keeps the plain runs,
        although one point of its tables lies past the limit (pending row
-       ``plan:liberty:mirror_history``).
+       ``plan:liberty:mirror_history``). Row V3 replaced the single 10 ns
+       hold.
      - ``tests/test_history.py`` on the ways of this case at tt and ss and at
        the far corner of the table, and on every point where signoff's arcs
        check times the arc from DC points alone. ``tests/test_ways.py`` on
@@ -406,3 +407,26 @@ kind of review and are added here.
        slices, which are slower cold, and that cold corners come with the
        next release.
      - No run of the build. The next release's cold Liberty corners.
+   * - V3
+     - The 8T tables took each state as it stood 10 ns after its way, where
+       an array holds its states for a few hundred picoseconds. In
+       ``ov_fa_xor8_1`` the first XOR's output leaks down slowly in (0,0,0),
+       so CI to S rising under !A&!B after B and CI fell together from
+       (0,1,1) took 458 ps at tt and 861 ps at ss when (0,0,0) was held
+       1 ns, against 402 ps and 679 ps in the conditional table and the
+       default arc (0.0966 ns, 23.4 fF). Other arcs peak only after tens of
+       nanoseconds.
+     - high
+     - Each way leaves its last state at five holds, from the moment the
+       state is entered to 30 ns, and the DC point stands for the longest.
+       A state counts as entered once the outputs are within 10% of their
+       rails, or, after a step that switches no output, once no net moves
+       faster than 10% of VDD per ns. The survey times the shortest and the
+       10 ns hold of every way, and the 1, 3 and 30 ns holds of the ways
+       that come within 15% of an arc's slowest (``doc/liberty.md``). The
+       cost is listed in pending row ``plan:budget:liberty``.
+     - ``tests/test_history.py`` on this case at 1, 3 and 10 ns at tt and
+       ss, on the widest xor8 arc held 1 ns to 100 ns, and on the reported
+       ways with their holds. ``tests/test_ovchar.py`` on the settling and
+       stillness readings and ``tests/test_ways.py`` on the ways chosen for
+       the other holds. ``make lib`` at commit 4e552a2.

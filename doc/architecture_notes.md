@@ -51,7 +51,7 @@ Each difference is the worst over the four runs (tt and ss, 18.6 ps and 2507 ps)
 
 The three drawn slices and `ov_inv_1` need 263 runs a corner (252 for the slices, 7 for the inverter and a DC run for each cell's leakage). `make lib` took 399 s and 391 s of CPU for tt and ss (51 s and 54 s on 8 cores) at commit 3601415, 13.2 CPU-minutes of the 40 that the plan gives Liberty, and 14.2 CPU-minutes in the CI run of fc32b42. `ov_buf_1` and `ov_tie_1` add 9 runs a corner, 272 in all. On the machine of the Budgets table below the same runs cost twice as much, 1694 s to 2080 s of CPU for both corners or 3.1 s to 3.8 s a run. At that cost all six slices would take about 55 to 67 CPU-minutes, over the 40 of the budget, so the Liberty runs must get cheaper before the remaining three slices land (pending row `plan:budget:liberty`).
 
-Since commit 9a78dc3 the two 8T slices are timed from the slowest way into each state (`doc/liberty.md`). Their 168 runs a corner became 14 studies of four rounds, 330 or 331 decks of at most 14 copies. `make lib` at that commit took 1806 s and 1455 s of CPU for tt and ss on 8 cores, and the Liberty step of CI took 3742 and 3452 CPU-seconds at commits a9233bd and fcb55df, 57.5 to 62.4 CPU-minutes against the 40 of the budget (pending row `plan:budget:liberty`). A history study of the mirror slice alone at tt took 1678 CPU-seconds, so the mirror keeps the plain runs.
+Since commit 9a78dc3 the two 8T slices are timed from the slowest way into each state (`doc/liberty.md`). Their 168 runs a corner became 14 studies of four rounds, 330 or 331 decks of at most 14 copies. `make lib` at that commit took 1806 s and 1455 s of CPU for tt and ss on 8 cores, and the Liberty step of CI took 3742 and 3452 CPU-seconds at commits a9233bd and fcb55df, 57.5 to 62.4 CPU-minutes against the 40 of the budget (pending row `plan:budget:liberty`). A history study of the mirror slice alone at tt took 1678 CPU-seconds, so the mirror keeps the plain runs. Since commit 4e552a2 every way is also timed at five holds of its last state, which takes the studies to five rounds and 655 or 656 decks a corner. In two runs of `make lib` that wrote the same Liberty as that commit, tt took 2640 s and 2912 s of CPU and ss 2370 s and 2888 s on 8 cores, against 1709 s and 1562 s at commit 3a2e52d on the same machine.
 
 ## Budgets
 

@@ -135,7 +135,7 @@ The keeper would halve the static power, 0.53 times the pull-up's at both corner
 
 The hand sum of the mirror's static power leaves out the gate current of the devices that are on. In a side run at (0,0,0) with ideal inputs, 144 pA of the slice's 317 pA left through its input pins. Nearly half of the mirror's static current is therefore gate current, which a sum of off currents does not count, so the check's factor of 1.5 does not hold. The remaining 173 pA to VSS is 1.33 times the hand sum for that state.
 
-The Liberty runs drive the switching input with a straight ramp and hold the others at ideal levels. The walk's pins come from the kit's buffer, whose edge is not a straight ramp, and no run has separated that from other causes of the mirror's few percent. The pass-transistor slices are not held to their tables, because there the difference is the driver loading that the bench is built to show, and the tables hold the slowest way into each state while the walk enters each state by its own. At tt their S delays from the pin lie from 49% below to 70% above the tables (xor8) and from 15% below to 48% above (xnor8). These figures come from the pairs of `tests/test_compare_liberty.py` on the 8T slices against `lib/` at commit 9a78dc3, with the pins' 17 ps slew read as the table's 18.6 ps.
+The Liberty runs drive the switching input with a straight ramp and hold the others at ideal levels. The walk's pins come from the kit's buffer, whose edge is not a straight ramp, and no run has separated that from other causes of the mirror's few percent. The pass-transistor slices are not held to their tables, because there the difference is the driver loading that the bench is built to show, and the tables hold the slowest way into each state while the walk enters each state by its own. At tt their S delays from the pin lie from 62% below to 70% above the tables (xor8) and from 23% below to 48% above (xnor8). These figures come from the pairs of `tests/test_compare_liberty.py` on the 8T slices against `lib/` at commit 4e552a2, with the pins' 17 ps slew read as the table's 18.6 ps.
 
 The fault `swapped_edges` (`tests/faults/swapped_edges.patch`) files every rising-output delay under fall and every falling one under rise in `compare::measure`. Its `[[fault]]` entry in `signoff/ovadder.toml` remakes `ovchar`, reads the walks already run with `make reread`, and runs the numpy reader, which then fails on every edge figure.
 

@@ -54,9 +54,9 @@ The solver runs with reltol 1e-4, trtol 0.1 and a 100 ps largest step, chosen ag
 
 ## History in the pass-transistor slices
 
-In `ov_fa_xor8_1` and `ov_fa_xnor8_1` some core nodes are held only by charge, or by a pass device that stops a threshold short of the rail, so an arc's delay depends on how its starting state was reached. When `ov_fa_xnor8_1` enters (A,B,CI) = (1,1,0) by A rising from (0,1,0), the mux NMOS leaves the carry node CC about a threshold below VDD. Entered from (1,1,1), the mux PMOS has already charged CC to the rail, and A falling must then pull it down from there. `tests/test_history.py` runs such ways as whole sequences at tt, 0.0966 ns and 23.4 fF: CO falls in 323 ps after A rose from (0,1,0), in 695 ps from the DC point of (1,1,0) and in 730 ps after (0,1,1), (1,1,1), (1,1,0).
+In `ov_fa_xor8_1` and `ov_fa_xnor8_1` some core nodes are held only by charge, or by a pass device that stops a threshold short of the rail, so an arc's delay depends on how its starting state was reached and on how long it has been held. When `ov_fa_xnor8_1` enters (A,B,CI) = (1,1,0) by A rising from (0,1,0), the mux NMOS leaves the carry node CC about a threshold below VDD. Entered from (1,1,1), the mux PMOS has already charged CC to the rail, and A falling must then pull it down from there. `tests/test_history.py` runs such ways as whole sequences at tt, 0.0966 ns and 23.4 fF: CO falls in 323 ps after A rose from (0,1,0), in 695 ps from the DC point of (1,1,0) and in 730 ps after (0,1,1), (1,1,1), (1,1,0). In `ov_fa_xor8_1` at (0,0,0) the first XOR pulls H down only through its PMOS devices, so H stops about a threshold above ground and then leaks down for microseconds. While H is higher, the rising CI reaches SC more weakly and S rises later. After B and CI fell together from (0,1,1), CI to S rising takes 458 ps when (0,0,0) was held 1 ns and 403 ps when it was held 10 ns, at the same point. Other arcs grow slower with the hold and peak only after some tens of nanoseconds.
 
-An array enters a state by whatever its operands did before, so each conditional arc of the two 8T slices is timed from the slowest of seventeen ways into its starting state:
+An array enters a state by whatever its operands did before and holds it for any time, so each conditional arc of the two 8T slices is timed from the slowest of seventeen ways into its starting state, each at several holds:
 
 | Way into a state | Ways |
 |---|---|
@@ -64,27 +64,30 @@ An array enters a state by whatever its operands did before, so each conditional
 | one step from the DC point of each other state, with every changing input ramping at once | 7 |
 | two single-input steps from the DC point of any state, back to the same state included | 9 |
 
-Each state is held 10 ns, as in the plain runs, and every edge has the table's own driver and slew. `ovchar liberty --history` runs the ways in four rounds at each slew:
+The DC point stands for the longest hold. Every other way leaves its last state at five holds: as soon as the state has been entered, and 1, 3, 10 and 30 ns after the end of the way's last ramp. A state counts as entered once the inputs are on their rails and both outputs are within 10% of theirs. Where the last step switches neither output, we also wait until no net of the cell moves faster than 10% of VDD per ns, because an edge that arrives while the core is still switching is a glitch and not an arc. The middle state of a two-step way is left as soon as it has been entered, and the one-step way from the DC point of the middle state stands for its longest hold. Every edge has the table's own driver and slew.
 
-1. The one-step ways into every state.
+`ovchar liberty --history` runs the ways in five rounds at each slew:
+
+1. The one-step ways into every state, each held 30 ns.
 2. The second steps of the two-step ways, from the states that the first round left.
-3. One copy at 23.4 fF from each distinct state, for each input, wherever the steps of the first two rounds have not already timed that edge.
-4. For each output edge, the row of the slowest state at all seven loads.
+3. One copy at 23.4 fF from each DC point and from each distinct state left at the shortest or the 10 ns hold, for each input, wherever the steps of the first two rounds have not already timed that edge.
+4. The same from the 1, 3 and 30 ns holds of every way that came within 15% of the slowest delay of an output edge in round 3, because the delay can peak between two holds.
+5. For each output edge, the row of the slowest state at the other six loads. The state's own run at 23.4 fF fills that column.
 
-The voltages of every net of the cell and of its outputs at the end of a way make up the state that the way leaves, and two states within 2 mV at every net count as one. In rounds 2 to 4 every copy that does not start at a DC point starts from such a state, set with `.ic` lines, so a table row needs no history run of its own. Where S and CO pick different states for one input edge, both rows are run and each output takes the slower at each load, with its own transition. The energy and the input charge of that edge are then the larger of the two. Each round is split into decks of at most 14 copies, because larger decks spend most of their time in ngspice's set-up and in the operating point of the `.ic` lines. The two slices need 330 or 331 decks a corner.
+The voltages of every net of the cell at a hold make up the state that the way leaves, and two states within 2 mV at every net count as one. The outputs of such a state are put on their rails. At the shortest hold an output may still be up to 10% short of its rail, and with a heavier load it would be further off at the same hold, so the rail is the slower start within the band. In rounds 2 to 5 every copy that does not start at a DC point starts from such a state, set with `.ic` lines, and ramps its input 10 ps into the run. The holds in the ways report include those 10 ps, so the shortest hold lies 10 ps after the moment of entry. Where S and CO pick different states for one input edge, both rows are run and each output takes the slower at each load, with its own transition. The energy and the input charge of that edge are then the larger of the two. Each round is split into decks of at most 14 copies, because larger decks spend most of their time in ngspice's set-up and in the operating point of the `.ic` lines. The two slices need 655 or 656 decks a corner.
 
-The other loads of a row take the state that is slowest at 23.4 fF, since the load sits behind the output inverter and does not reach the core. The rows of `tests/test_history.py` at 2.5074 ns and 0.3 pF bear this out for the two arcs that they time. Ways of three or more steps, holds other than 10 ns and earlier edges of another slew than the arc's own are not covered.
+The other loads of a row take the state that is slowest at 23.4 fF, since the load sits behind the output inverter and does not reach the core. The rows of `tests/test_history.py` at 2.5074 ns and 0.3 pF bear this out for the two arcs that they time. A heavier load settles later, so its slowest hold can be longer than the state's. With the outputs on their rails the table still covers it, as for the xor8 B to CO rise under !A&CI at 18.6 ps and 64.8 fF, where the way is slowest held 0.5 ns (393.7 ps) and the table gives 395.7 ps. Ways of three or more steps, holds between the five, middle holds other than the shortest and earlier edges of another slew than the arc's own are not covered. For the widest arc of `ov_fa_xor8_1`, `tests/test_history.py` runs holds from 1 ns to 100 ns, where the delay peaks between 30 ns and 60 ns, and finds the tables above every one of them.
 
-`make lib` writes the way of each output edge and slew to `build/results/ways_tt.csv` and `ways_ss.csv`, with the fastest and slowest delay over the distinct states at 23.4 fF. At 0.0966 ns, 11 of the 36 output edges of each 8T slice have a slowest way more than 5% above their fastest at tt. The widest, from `make lib` at commit 9a78dc3:
+`make lib` writes the way and holds of each output edge and slew to `build/results/ways_tt.csv` and `ways_ss.csv`, with the number of distinct states, how many of them were timed for that edge, and the fastest and slowest delay over those at 23.4 fF. At 0.0966 ns and tt, 12 of the 36 output edges of `ov_fa_xor8_1` and 14 of `ov_fa_xnor8_1` have a slowest way more than 5% above their fastest. The widest, from `make lib` at commit 4e552a2:
 
 | Slice | Corner | Arc | Fastest | Slowest | Slowest way |
 |---|---|---|---|---|---|
-| `ov_fa_xor8_1` | tt | CI to S falling, !A&!B | 236 ps | 786 ps | from (1,0,0) straight into (0,0,1) |
-| `ov_fa_xnor8_1` | tt | A to CO falling, B&!CI | 323 ps | 730 ps | (0,1,1), (1,1,1), (1,1,0) |
-| `ov_fa_xor8_1` | ss | CI to S falling, !A&!B | 402 ps | 1398 ps | from (1,0,0) straight into (0,0,1) |
-| `ov_fa_xnor8_1` | ss | A to CO falling, B&!CI | 479 ps | 1301 ps | (0,1,1), (1,1,1), (1,1,0) |
+| `ov_fa_xor8_1` | tt | CI to S falling, !A&!B | 220 ps | 786 ps | from (1,0,0) straight into (0,0,1), held 10 ns |
+| `ov_fa_xnor8_1` | tt | A to CO falling, B&!CI | 206 ps | 735 ps | (0,1,1), (1,1,1) held 0.54 ns, (1,1,0) held 0.17 ns |
+| `ov_fa_xor8_1` | ss | CI to S falling, !A&!B | 353 ps | 1409 ps | from (1,0,0) straight into (0,0,1), held 30 ns |
+| `ov_fa_xnor8_1` | ss | A to CO falling, B&!CI | 310 ps | 1317 ps | (0,1,1), (1,1,1) held 1.15 ns, (1,1,0) held 0.29 ns |
 
-`tests/test_history.py` holds the committed tables to whole-sequence runs of the ways. The conditional table and the default arc of the xnor8 A to CO fall under B&!CI and of the xor8 CI to S rise under !A&!B must lie at or above every way that it runs within 5% or 2 ps, at tt and ss at 0.0966 ns and 23.4 fF and at tt at 2.5074 ns and 0.3 pF. At the points where signoff disagrees, the table must lie within 5% or 2 ps of the way that the ways report names, and it lies within 0.3%.
+`tests/test_history.py` holds the committed tables to whole-sequence runs of the ways. The conditional table and the default arc of the xnor8 A to CO fall under B&!CI and of the xor8 CI to S rise under !A&!B must lie at or above every way that it runs within 5% or 2 ps, with each state held 10 ns, at tt and ss at 0.0966 ns and 23.4 fF and at tt at 2.5074 ns and 0.3 pF. So must the xor8 CI to S rise after B and CI fell together from (0,1,1) with (0,0,0) held 1, 3 and 10 ns, and the xor8 CI to S fall after (1,0,0) with (0,0,1) held 1 to 100 ns, at tt and ss. At the points where signoff disagrees, the table must lie within 5% or 2 ps of the way that the ways report names, held as the report gives and longer up to 10 ns, and it lies within 0.6% of the slowest of these.
 
 signoff's arcs check times a default arc's side states from their DC points alone, and some conditional items too. Where the slowest way is more than 5% slower than the DC point, its item fails, and it stays in `signoff/pending` as a fault of the tool with signoff's own figure. `tests/test_liberty_views.py` holds every default arc to the slowest conditional arc at every table point.
 
@@ -92,16 +95,16 @@ The mirror slice, the inverter and the buffer keep the plain runs. The mirror's 
 
 ## Pattern dependence in the tables
 
-The spread of the conditional arcs is what the datapath team asked about. The table gives the least and greatest delay over all conditional arcs and both output edges, at 0.0966 ns and 0.0234 pF, read from `lib/` as `make lib` wrote it at commit 9a78dc3. The 8T slices' figures are those of the slowest way into each state.
+The spread of the conditional arcs is what the datapath team asked about. The table gives the least and greatest delay over all conditional arcs and both output edges, at 0.0966 ns and 0.0234 pF, read from `lib/` as `make lib` wrote it at commit 4e552a2. The 8T slices' figures are those of the slowest way and hold into each state.
 
 | Slice | Corner | S delay | CO delay |
 |---|---|---|---|
 | `ov_fa_mirror_1` | tt | 195 to 311 ps | 195 to 233 ps |
-| `ov_fa_xor8_1` | tt | 208 to 832 ps | 178 to 673 ps |
-| `ov_fa_xnor8_1` | tt | 196 to 714 ps | 205 to 1266 ps |
+| `ov_fa_xor8_1` | tt | 209 to 832 ps | 178 to 673 ps |
+| `ov_fa_xnor8_1` | tt | 199 to 714 ps | 205 to 1267 ps |
 | `ov_fa_mirror_1` | ss | 297 to 483 ps | 293 to 353 ps |
-| `ov_fa_xor8_1` | ss | 310 to 1543 ps | 266 to 1248 ps |
-| `ov_fa_xnor8_1` | ss | 292 to 1346 ps | 302 to 2344 ps |
+| `ov_fa_xor8_1` | ss | 312 to 1543 ps | 266 to 1248 ps |
+| `ov_fa_xnor8_1` | ss | 295 to 1346 ps | 302 to 2345 ps |
 
 The mirror slice's carry varies by 37 ps at tt, while both 8T slices vary by a factor of three or more. The comparison bench, which walks all 56 ordered pairs of states, will give the full figures.
 
