@@ -531,6 +531,12 @@ std::vector<pool::Job> Study::next(const std::string& init) {
                     rows_.push_back(row);
                 }
             }
+            if (slew_ == 0)
+                for (unsigned state = 0; state < count; ++state)
+                    for (size_t input = 0; input < inputs; ++input) {
+                        settled_copies_[{input, state}] = table_.size();
+                        table_.push_back({dc_.at(state), state ^ (1u << input), 0});
+                    }
             return stage("tables", "the slowest states at every load", table_, false, init);
 
         case 5:
@@ -621,6 +627,9 @@ void Study::read_tables() {
                                      : edge(found, "tables", table_, static_cast<size_t>(copy)));
     }
 
+    for (const auto& [key, copy] : settled_copies_)
+        settled_charges_[key] = edge(found, "tables", table_, copy).charge;
+
     // each output takes the slower state at each load, with its own transition
     for (const auto& [key, groups] : runs) {
         const auto& [from, input] = key;
@@ -634,7 +643,6 @@ void Study::read_tables() {
                 for (const auto& [pin, found_edge] : other.outputs)
                     if (found_edge.delay > merged.outputs.at(pin).delay) merged.outputs[pin] = found_edge;
                 merged.energy = std::max(merged.energy, other.energy);
-                if (std::abs(other.charge) > std::abs(merged.charge)) merged.charge = other.charge;
             }
             reading[load][from & bit ? 1 : 0] = merged;
         }
@@ -662,7 +670,18 @@ characterise::Reading Study::reading(size_t input, unsigned state) const {
         if (copy[0].outputs.empty() || copy[1].outputs.empty())
             throw Error(cell_.name + ": a table run of " + cell_.inputs.at(input) + " in state " +
                         bits(state, cell_.inputs.size()) + " is missing");
-    return found->second;
+    characterise::Reading table = found->second;
+    if (slew_ == 0) {
+        unsigned bit = 1u << input;
+        for (unsigned edge = 0; edge < 2; ++edge) {
+            auto settled = settled_charges_.find({input, edge ? state | bit : state & ~bit});
+            if (settled == settled_charges_.end())
+                throw Error(cell_.name + ": no run of " + cell_.inputs.at(input) + " from the DC point of " +
+                            bits(edge ? state | bit : state & ~bit, cell_.inputs.size()));
+            table[0][edge].charge = settled->second;
+        }
+    }
+    return table;
 }
 
 std::string report(const std::vector<characterise::Choice>& choices) {

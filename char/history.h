@@ -77,7 +77,9 @@ public:
     // `init` is the kit's start-up file for the run folders
     std::vector<pool::Job> next(const std::string& init);
 
-    // the table runs of one input and side state as library() reads a plain run: [copy][rise, fall]
+    // the table runs of one input and side state as library() reads a plain run: [copy][rise, fall].
+    // At the quickest slew the lightest load's input charge is the one from the DC point, so that
+    // the pin capacitance is that of a settled cell.
     characterise::Reading reading(size_t input, unsigned state) const;
 
     const std::vector<characterise::Choice>& choices() const { return choices_; }
@@ -144,6 +146,10 @@ private:
 
     std::vector<Copy> first_, second_, survey_, refine_, table_;
     std::vector<Row> rows_;
+    // (input, state before the edge): at the quickest slew, the copy at the lightest load from the
+    // DC point, whose input charge gives the pin capacitance, and that charge
+    std::map<std::pair<size_t, unsigned>, size_t> settled_copies_;
+    std::map<std::pair<size_t, unsigned>, double> settled_charges_;
     std::vector<Measured> measured_;
     std::map<unsigned, State> dc_;                          // by input state, with its volts
     // (from, to): one step from the DC point, at each way hold

@@ -114,13 +114,14 @@ def opensta_delay(kit, folder, cell, corner, a, b):
     return float(found[0]) * 1e-9
 
 
-CHAINS = [(cell, corner, a, b) for cell in ("ov_fa_mirror_1", "ov_fa_xor8_1") for corner in ("tt", "ss")
-          for a, b in ((1, 0), (0, 1))]
+CHAINS = [(cell, corner, a, b) for cell in ("ov_fa_mirror_1", "ov_fa_xor8_1", "ov_fa_xnor8_1")
+          for corner in ("tt", "ss") for a, b in ((1, 0), (0, 1))]
+
 
 
 def chain_marks(cell, corner, a, b):
-    if cell == "ov_fa_xor8_1":
-        return [pytest.mark.xfail(strict=True, reason="plan:liberty:pin_capacitance")]
+    if cell == "ov_fa_xnor8_1":
+        return [pytest.mark.xfail(strict=True, reason="plan:crosscheck:arrays")]
     return []
 
 
