@@ -9,8 +9,8 @@ corrected for every case they could show (R1 to R8). A second set of cases
 nothing simulated. A third set (T1 to T5) came from short schematic runs on
 the revised plan, a fourth (U1 to U7) from measuring the first drawn
 slices and from runs of the comparison and array cases on them, and a fifth
-(V1 to V3) from timing the 8T slices after other ways into their states,
-at a cold corner and after short holds. The table gives each failing case, its severity, the fix or
+(V1 to V4) from timing the 8T slices after other ways into their states,
+at a cold corner and after short holds, and from a carry chain in OpenSTA. The table gives each failing case, its severity, the fix or
 the reason for none, and what covers it. Where the covering part is not built
 yet, it names the issue that will build it and the row in ``signoff/pending``
 where the item waits. Later changes to the architecture go through the same
@@ -430,3 +430,18 @@ kind of review and are added here.
        ways with their holds. ``tests/test_ovchar.py`` on the settling and
        stillness readings and ``tests/test_ways.py`` on the ways chosen for
        the other holds. ``make lib`` at commit 4e552a2.
+   * - V4
+     - The 8T slices' input capacitance came from the slowest way into each
+       state. The CI pin of ``ov_fa_xor8_1`` read 11.66 fF with a range up
+       to 17.18 fF at tt, and OpenSTA, which loads each net with the top of
+       the next input's range, put an 8-bit xor8 carry chain at 1391 ps
+       against 1147 ps in ngspice at tt (+21%) and 12% high at ss, past the
+       10% of the Liberty-sum check.
+     - medium
+     - The pin capacitance and its range come from one more copy at the
+       quickest slew and lightest load from the DC point of the state before
+       each edge (``doc/liberty.md``). The tables still come from the slowest
+       way and hold.
+     - ``tests/test_chain.py`` on both propagate patterns of the 8-bit mirror
+       and xor8 chains at tt and ss against OpenSTA, within 10%. ``make lib``
+       at commit 3078244.

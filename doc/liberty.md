@@ -29,6 +29,8 @@ Every cell has the full 7 by 7 grid. The plan allowed the slices fewer slew poin
 
 An adder slice has one conditional arc for each input and each state of the other two inputs in which the output follows it: four to S and two to CO for each of A, B and CI, 18 in all. Each is unate and carries its `when` and `sdf_cond`, so the pattern dependence that a datapath team is choosing on is in the library. A default arc without `when` follows the conditional ones for each pair of pins. At each table point it holds the slowest side state, with that state's own transition. It is non-unate for S and positive unate for CO. The default internal energy is the mean of the side states. The tables hold the side inputs at ideal levels, while the 8T slices pass static current through their A and B pins, so behind a drive-1 operand driver the xnor8's falling carry is slower than its tables.
 
+`tests/test_chain.py` times an 8-bit ripple chain of each extracted slice in ngspice, every bit in propagate, with the kit's `sg13g2_buf_1` driving CI of bit 0 and every operand and 4 fF on each S and the last CO. OpenSTA times the same chain on the committed Liberty, with the operands set by case analysis. From `make lib` at commit 3078244, OpenSTA's rising arrival at the last CO lies 0.3% to 0.9% below the chain for `ov_fa_xor8_1` and 1.7% to 3.8% below for `ov_fa_mirror_1`, at tt and ss in both propagate patterns. For `ov_fa_xnor8_1` it lies 43% to 65% above, past the 10% of the Liberty-sum check (pending row `plan:crosscheck:arrays`).
+
 Leakage is given for each of the eight input states, from one DC operating point of all eight copies, as the power that all sources deliver (inputs included). `cell_leakage_power` is their mean. The xnor8 slice's always-on pull-up shows here as microwatts in the states where it fights the core.
 
 Taps and fill are physical-only cells with their area, `dont_use` and no pins. `ov_tie_1` has the outputs HI and LO with the functions 1 and 0 and no arcs, and its one input state gives `cell_leakage_power` alone. Its Verilog assigns `1'b1` and `1'b0`.
@@ -44,7 +46,7 @@ From the raw file `ovchar` reads, for each copy and each input edge:
 | Delay | from the input's 50% point to the last 50% crossing of the output in its own direction before the next input edge |
 | Slew | the last 20% (or 80%) crossing before that point to the first 80% (or 20%) crossing after it |
 | Internal energy | the mean of the charge that VDD delivers and the charge that VSS takes back, beyond their standing currents, times VDD, less half C V2 for each output that switches; shared evenly between the outputs that switch |
-| Pin capacitance | the input's charge over the swing at the lightest load and quickest slew; the mean over side states, with their least and greatest as the range |
+| Pin capacitance | the input's charge over the swing at the lightest load and quickest slew, with the cell settled before the edge; the mean over side states, with their least and greatest as the range |
 
 An output that is not at its old level when the input moves, never crosses 50% before the next input edge, or ends more than 10% from its new rail is an error, and `ovchar` then writes no Liberty. So is a raw file that is missing, short or garbled.
 
@@ -74,7 +76,7 @@ The DC point stands for the longest hold. Every other way leaves its last state 
 4. The same from the 1, 3 and 30 ns holds of every way that came within 15% of the slowest delay of an output edge in round 3, because the delay can peak between two holds.
 5. For each output edge, the row of the slowest state at the other six loads. The state's own run at 23.4 fF fills that column.
 
-The voltages of every net of the cell at a hold make up the state that the way leaves, and two states within 2 mV at every net count as one. The outputs of such a state are put on their rails. At the shortest hold an output may still be up to 10% short of its rail, and with a heavier load it would be further off at the same hold, so the rail is the slower start within the band. In rounds 2 to 5 every copy that does not start at a DC point starts from such a state, set with `.ic` lines, and ramps its input 10 ps into the run. The holds in the ways report include those 10 ps, so the shortest hold lies 10 ps after the moment of entry. Where S and CO pick different states for one input edge, both rows are run and each output takes the slower at each load, with its own transition. The energy and the input charge of that edge are then the larger of the two. Each round is split into decks of at most 14 copies, because larger decks spend most of their time in ngspice's set-up and in the operating point of the `.ic` lines. The two slices need 655 or 656 decks a corner.
+The voltages of every net of the cell at a hold make up the state that the way leaves, and two states within 2 mV at every net count as one. The outputs of such a state are put on their rails. At the shortest hold an output may still be up to 10% short of its rail, and with a heavier load it would be further off at the same hold, so the rail is the slower start within the band. In rounds 2 to 5 every copy that does not start at a DC point starts from such a state, set with `.ic` lines, and ramps its input 10 ps into the run. The holds in the ways report include those 10 ps, so the shortest hold lies 10 ps after the moment of entry. Where S and CO pick different states for one input edge, both rows are run and each output takes the slower at each load, with its own transition. The energy of that edge is then the larger of the two. The input charge, and so the pin capacitance, comes from one more copy at the quickest slew and lightest load that starts at the DC point of the state before the edge. A static timer loads each net with the top of the next input's range, and the charge drawn after the slowest ways would overstate that load in an ordinary carry chain. Each round is split into decks of at most 14 copies, because larger decks spend most of their time in ngspice's set-up and in the operating point of the `.ic` lines. The two slices need 655 or 656 decks a corner.
 
 The other loads of a row take the state that is slowest at 23.4 fF, since the load sits behind the output inverter and does not reach the core. The rows of `tests/test_history.py` at 2.5074 ns and 0.3 pF bear this out for the two arcs that they time. A heavier load settles later, so its slowest hold can be longer than the state's. With the outputs on their rails the table still covers it, as for the xor8 B to CO rise under !A&CI at 18.6 ps and 64.8 fF, where the way is slowest held 0.5 ns (393.7 ps) and the table gives 395.7 ps. Ways of three or more steps, holds between the five, middle holds other than the shortest and earlier edges of another slew than the arc's own are not covered. For the widest arc of `ov_fa_xor8_1`, `tests/test_history.py` runs holds from 1 ns to 100 ns, where the delay peaks between 30 ns and 60 ns, and finds the tables above every one of them.
 
