@@ -12,9 +12,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from compare_reader import crossings, read_raw
+from compare_reader import crossings
 from conftest import REPO, run
-from test_history import CORNERS, EXTRACTED
+from test_history import CORNERS, EXTRACTED, corner_lines, simulate
 
 BITS = 8
 LOAD = 4e-15
@@ -27,15 +27,11 @@ ARRIVAL = re.compile(r"^\s*([0-9.]+)\s+data arrival time", re.MULTILINE)
 
 def chain_delay(kit, folder, cell, corner, a, b):
     """From CI's 50% to the last CO's 50%, CI rising after 10 ns low."""
-    mos, res, cap, temperature, vdd = CORNERS[corner]
-    models = kit / "libs.tech" / "ngspice" / "models"
+    vdd = CORNERS[corner][4]
     ramp = f"pwl(0 0 1n 0 {1e-9 + RAMP:.6g} {vdd} 11n {vdd} {11e-9 + RAMP:.6g} 0 {RISE:.6g} 0 {RISE + RAMP:.6g} {vdd})"
     deck = [
         f"* {cell}: {BITS}-bit carry chain, A = {a}, B = {b}",
-        f".lib {models}/cornerMOSlv.lib {mos}",
-        f".lib {models}/cornerRES.lib {res}",
-        f".lib {models}/cornerCAP.lib {cap}",
-        f".temp {temperature}",
+        *corner_lines(kit, corner),
         f".include {EXTRACTED / (cell + '.spice')}",
         f".include {EXTRACTED / 'sg13g2_buf_1.spice'}",
         f"vdd vdd 0 {vdd}",
@@ -60,13 +56,7 @@ def chain_delay(kit, folder, cell, corner, a, b):
         ".endc",
         ".end",
     ]
-    (folder / "chain.sp").write_text("\n".join(deck) + "\n")
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    with open(folder / ".spiceinit", "a") as init:
-        init.write("set num_threads=1\n")
-    result = run(["ngspice", "-b", "chain.sp"], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"))
-    assert result.returncode == 0, result.stdout[-2000:]
-    waves = read_raw(folder / "out.raw")
+    waves = simulate(kit, folder, deck)
     time = waves["time"]
     start = crossings(time, waves["v(ci)"], vdd / 2, True, RISE, STOP)
     end = crossings(time, waves[f"v(c{BITS})"], vdd / 2, True, RISE, STOP)

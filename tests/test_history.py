@@ -34,13 +34,32 @@ def carry_bit(state):
     return (state[0] & state[1]) | (state[2] & (state[0] ^ state[1]))
 
 
+def corner_lines(kit, corner):
+    """The kit's models, passive corners and temperature of a corner, as deck lines."""
+    mos, res, cap, temperature, _ = CORNERS[corner]
+    models = kit / "libs.tech" / "ngspice" / "models"
+    return [f".lib {models}/cornerMOSlv.lib {mos}", f".lib {models}/cornerRES.lib {res}",
+            f".lib {models}/cornerCAP.lib {cap}", f".temp {temperature}"]
+
+
+def simulate(kit, folder, deck):
+    """Runs the deck's lines in `folder` on one thread with the kit's start-up file, and reads out.raw."""
+    (folder / "run.sp").write_text("\n".join(deck) + "\n")
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    with open(folder / ".spiceinit", "a") as init:
+        init.write("set num_threads=1\n")
+    result = run(["ngspice", "-b", "run.sp"], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"))
+    assert result.returncode == 0, result.stdout[-2000:]
+    return read_raw(folder / "out.raw")
+
+
 def sequence_delay(kit, folder, cell, states, output, corner="tt", slew=SLEW, load=LOAD, hold=HOLD):
     """Delay of `output` on the last step of `states`, from the changing input's 50% point to the
     output's last 50% crossing in its new direction within 10 ns. Each state after the first is held
     `hold`, or its own entry of `hold` where that is a list, from the end of its ramp to the next."""
     netlist = EXTRACTED / f"{cell}.spice"
     assert netlist.is_file(), f"{netlist} missing; make extract writes it"
-    mos, res, cap, temperature, vdd = CORNERS[corner]
+    vdd = CORNERS[corner][4]
     ramp = slew / 0.6
     holds = list(hold) if isinstance(hold, (list, tuple)) else [hold] * (len(states) - 2)
     assert len(holds) == len(states) - 2, f"{len(holds)} holds for {len(states) - 2} entered states"
@@ -54,16 +73,8 @@ def sequence_delay(kit, folder, cell, states, output, corner="tt", slew=SLEW, lo
     new_level = function(states[-1])
     assert new_level != function(states[-2]), f"{output} does not switch on the last step of {states}"
 
-    models = kit / "libs.tech" / "ngspice" / "models"
-    deck = [
-        f"* {cell}: {output} after {states}",
-        f".lib {models}/cornerMOSlv.lib {mos}",
-        f".lib {models}/cornerRES.lib {res}",
-        f".lib {models}/cornerCAP.lib {cap}",
-        f".temp {temperature}",
-        f".include {netlist}",
-        f"vdd vdd 0 {vdd}",
-    ]
+    deck = [f"* {cell}: {output} after {states}", *corner_lines(kit, corner), f".include {netlist}",
+            f"vdd vdd 0 {vdd}"]
     for k, pin in enumerate(PINS):
         points = [(0.0, states[0][k])]
         for step, edge in enumerate(edges):
@@ -82,13 +93,7 @@ def sequence_delay(kit, folder, cell, states, output, corner="tt", slew=SLEW, lo
         ".endc",
         ".end",
     ]
-    (folder / "run.sp").write_text("\n".join(deck) + "\n")
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    with open(folder / ".spiceinit", "a") as init:
-        init.write("set num_threads=1\n")
-    result = run(["ngspice", "-b", "run.sp"], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"))
-    assert result.returncode == 0, result.stdout[-2000:]
-    waves = read_raw(folder / "out.raw")
+    waves = simulate(kit, folder, deck)
     time, volts = waves["time"], waves[f"v({output.lower()})"]
     found = crossings(time, volts, vdd / 2, bool(new_level), edges[-1], stop)
     assert found, f"{output} never crosses 50% after {states}"

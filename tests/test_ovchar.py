@@ -420,17 +420,21 @@ def test_excess_ignores_a_ripple_that_changes_sign_every_step(driver):
         0.5 * (1e-3 + 4e-6) * 2e-12, rel=1e-2, abs=0)
 
 
-def settled(driver, curve, final, band, start):
+def reading(driver, head, curve):
+    """The one figure that wave_cases prints for `head`, its first input line, or its refusal."""
     times, values = curve
-    text = (f"settled {final!r} {band!r} {start!r}\ntime {' '.join(map(repr, times))}\n"
-            f"value {' '.join(map(repr, values))}\n")
+    text = f"{head}\ntime {' '.join(map(repr, times))}\nvalue {' '.join(map(repr, values))}\n"
     result = run([str(driver("wave_cases"))], input=text)
     assert result.returncode == 0, result.stderr
     if result.stdout.startswith("refused: "):
         return result.stdout.strip()
     words = result.stdout.split()
-    assert len(words) == 2 and words[0] == "settled", result.stdout
+    assert len(words) == 2 and words[0] == head.split()[0], result.stdout
     return float(words[1])
+
+
+def settled(driver, curve, final, band, start):
+    return reading(driver, f"settled {final!r} {band!r} {start!r}", curve)
 
 
 @pytest.mark.parametrize("final, start, end", [(VDD, 0.0, VDD), (0.0, VDD, 0.0)], ids=["rise", "fall"])
@@ -475,16 +479,7 @@ def test_settled_after_the_end_is_refused(driver):
 
 
 def still(driver, curve, rate, start):
-    times, values = curve
-    text = (f"still {rate!r} {start!r}\ntime {' '.join(map(repr, times))}\n"
-            f"value {' '.join(map(repr, values))}\n")
-    result = run([str(driver("wave_cases"))], input=text)
-    assert result.returncode == 0, result.stderr
-    if result.stdout.startswith("refused: "):
-        return result.stdout.strip()
-    words = result.stdout.split()
-    assert len(words) == 2 and words[0] == "still", result.stdout
-    return float(words[1])
+    return reading(driver, f"still {rate!r} {start!r}", curve)
 
 
 @pytest.mark.parametrize("drift, moving", [(0.119, False), (0.121, True)], ids=["0.119 V/ns", "0.121 V/ns"])
