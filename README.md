@@ -15,7 +15,7 @@ On a fresh machine of the project's kind, as root, from the repository's root:
 
 `.ci/setup` installs the compiler, the Boost headers and Python's venv from Debian, and pytest, gdstk, numpy and klayout from PyPI into `.venv` (`requirements.txt`). CI runs `.ci/run`, which does both and prints each step's time. `make test` first extracts the drawn cells and the kit's buffer, XOR and mux cells with `signoff extract`, because some tests simulate those netlists. It also runs the comparison bench, whose raw files the cross-checks read again, and builds the routed block, whose taps a test measures. The block needs the Liberty, so on a fresh machine `make test` also runs `make lib`.
 
-`make lib` characterises every drawn cell with `ovchar` at the tt and ss corners of the limits file, and prints the CPU and wall time of each corner. It runs one ngspice a core. Each arc of the two 8T slices is timed from the slowest of seventeen ways into its starting state, each with the state held from the moment it is entered up to 30 ns, because their cores hold charge and leak. `make lib` writes the way and hold of each arc to `build/results/ways_tt.csv` and `ways_ss.csv`. It takes 83 to 97 CPU-minutes on the slower machine of the project's kind. The library is characterised at 25 C and 125 C only. The ss corner does not bound the delays of `ov_fa_xor8_1` and `ov_fa_xnor8_1`, which are slower cold and fail steps of the truth walk at ss, 1.08 V and -40 C, and cold corners come with the next release. `doc/liberty.md` describes the library.
+`make lib` characterises every drawn cell with `ovchar` at the tt and ss corners of the limits file, and prints the CPU and wall time of each corner. It runs one ngspice a core. Each arc of the two 8T slices is timed from the slowest of seventeen ways into its starting state, each with the state held from the moment it is entered up to 30 ns, because their cores hold charge and leak. `make lib` writes the way and hold of each arc to `build/results/ways_tt.csv` and `ways_ss.csv`. It takes 83 to 98 CPU-minutes on the slower machine of the project's kind. The library is characterised at 25 C and 125 C only. The ss corner does not bound the delays of `ov_fa_xor8_1` and `ov_fa_xnor8_1`, which are slower cold and fail steps of the truth walk at ss, 1.08 V and -40 C, and cold corners come with the next release. `doc/liberty.md` describes the library.
 
 `make compare` runs the comparison bench: every drawn slice, a kit reference of two `sg13g2_xor2_1` and one `sg13g2_mux2_1`, and two schematics of the xnor8 slice, on the 56-pair walk with the kit's buffers driving the inputs, at tt and ss. It writes `build/results/compare_tt.csv` and `compare_ss.csv`, prints the CPU time of its 24 runs and a ranking that gates nothing, and takes about 3 CPU-minutes. `doc/comparison.md` gives the tables and the ranking. `make reread` reads the walks already run again with a new `ovchar`.
 

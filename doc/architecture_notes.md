@@ -51,7 +51,7 @@ Each difference is the worst over the four runs (tt and ss, 18.6 ps and 2507 ps)
 
 The three drawn slices and `ov_inv_1` need 263 runs a corner (252 for the slices, 7 for the inverter and a DC run for each cell's leakage). `make lib` took 399 s and 391 s of CPU for tt and ss (51 s and 54 s on 8 cores) at commit 3601415, 13.2 CPU-minutes of the 40 that the plan gives Liberty, and 14.2 CPU-minutes in the CI run of fc32b42. `ov_buf_1` and `ov_tie_1` add 9 runs a corner, 272 in all. On the machine of the Budgets table below the same runs cost twice as much, 1694 s to 2080 s of CPU for both corners or 3.1 s to 3.8 s a run. At that cost all six slices would take about 55 to 67 CPU-minutes, over the 40 of the budget, so the Liberty runs must get cheaper before the remaining three slices land (pending row `plan:budget:liberty`).
 
-Since commit 9a78dc3 the two 8T slices are timed from the slowest way into each state (`doc/liberty.md`). Their 168 runs a corner became 14 studies of four rounds, 330 or 331 decks of at most 14 copies. `make lib` at that commit took 1806 s and 1455 s of CPU for tt and ss on 8 cores, and the Liberty step of CI took 3742 and 3452 CPU-seconds at commits a9233bd and fcb55df, 57.5 to 62.4 CPU-minutes against the 40 of the budget (pending row `plan:budget:liberty`). A history study of the mirror slice alone at tt took 1678 CPU-seconds, so the mirror keeps the plain runs. Since commit 4e552a2 every way is also timed at five holds of its last state, which takes the studies to five rounds and 655 or 656 decks a corner. In two runs of `make lib` that wrote the same Liberty as that commit, tt took 2640 s and 2912 s of CPU and ss 2370 s and 2888 s on 8 cores, against 1709 s and 1562 s at commit 3a2e52d on the same machine.
+Since commit 9a78dc3 the two 8T slices are timed from the slowest way into each state (`doc/liberty.md`). Their 168 runs a corner became 14 studies of four rounds, 330 or 331 decks of at most 14 copies. `make lib` at that commit took 1806 s and 1455 s of CPU for tt and ss on 8 cores, and the Liberty step of CI took 3742 and 3452 CPU-seconds at commits a9233bd and fcb55df, 57.5 to 62.4 CPU-minutes against the 40 of the budget (pending row `plan:budget:liberty`). A history study of the mirror slice alone at tt took 1678 CPU-seconds, so the mirror keeps the plain runs. Since commit 4e552a2 every way is also timed at five holds of its last state, which takes the studies to five rounds and 655 or 656 decks a corner, and 659 or 660 since the pin-capacitance copies of commit 3078244. In two runs of `make lib` that wrote the same Liberty as that commit, tt took 2640 s and 2912 s of CPU and ss 2370 s and 2888 s on 8 cores, against 1709 s and 1562 s at commit 3a2e52d on the same machine.
 
 ## Budgets
 
@@ -59,18 +59,18 @@ CI must end within 60 minutes on a machine that may have only 2 cores, and machi
 
 | Step | Plan, CPU-minutes | 8 cores, wall | 8 cores, CPU | 2 cores, wall | 2 cores, CPU |
 |---|---|---|---|---|---|
-| Set-up (apt, venv) | 2, with the build | 20 s | 20 s | 21 s | 19 s |
-| Build of all cells and bench decks | | 18 s | 120 s | 60 s | 119 s |
-| signoff extract of the logic cells and three kit cells | 2 | 3 s | 8 s | 5 s | 8 s |
-| Liberty, two corners | 40 | 524 s | 3742 s | 1736 s | 3452 s |
-| Routed block | 6 | 70 s | 87 s | 73 s | 84 s |
-| Comparison bench | 10, with the arrays | 30 s | 165 s | 71 s | 137 s |
-| Tests | 5 | 194 s | 607 s | 336 s | 582 s |
-| signoff run with its two faults | 35 | 122 s | 622 s | 307 s | 565 s |
-| Total | 100 | 981 s | 5371 s (89.5 min) | 2609 s | 4966 s (82.8 min) |
+| Set-up (apt, venv) | 2, with the build | 19 s | 19 s | 19 s | 19 s |
+| Build of all cells and bench decks | | 20 s | 121 s | 62 s | 122 s |
+| signoff extract of the logic cells and three kit cells | 2 | 3 s | 9 s | 5 s | 8 s |
+| Liberty, two corners | 40 | 761 s | 5885 s | 2621 s | 5207 s |
+| Routed block | 6 | 65 s | 83 s | 67 s | 77 s |
+| Comparison bench | 10, with the arrays | 28 s | 161 s | 69 s | 132 s |
+| Tests | 5 | 266 s | 920 s | 342 s | 565 s |
+| signoff run with its two faults | 35 | 119 s | 576 s | 255 s | 476 s |
+| Total | 100 | 1281 s | 7774 s (129.6 min) | 3440 s | 6606 s (110.1 min) |
 
-The 8-core columns come from `.ci/run` on a clean clone of main at commit a9233bd, and the 2-core columns from one at commit fcb55df restricted with `taskset -c 0,1`, which `nproc`, `ovchar` and the flow's thread count honour. The two commits differ only in how `ovchar` fills its deck placeholders, which leaves the decks the same. Both ran on 2026-12-20 with an empty HOME on the same machine, one after the other. That machine is the slower kind: before the 8T slices' history study its Liberty step took 1694 to 2080 CPU-seconds where the run of fc32b42 took 851 s for 263 of the 272 runs, so a step's CPU time can vary by a fifth from run to run. The Liberty step is now two thirds of CI. With it CI takes 82.8 to 89.5 of the 100 CPU-minutes that the plan allows, and 43.5 minutes of the 60 on 2 cores.
+The 8-core columns come from `.ci/run` on a clean clone of main at commit b126820, and the 2-core columns from one at commit 4e552a2 restricted with `taskset -c 0,1`, which `nproc`, `ovchar` and the flow's thread count honour. Both ran on 2026-12-20 with an empty HOME on the same machine, the 2-core run while other work used the remaining six cores. The later commit adds `tests/test_chain.py`, more runs to `tests/test_history.py` and 24 copies a corner for the 8T slices' pin capacitance, so its test step is the larger one. That machine is the slower kind: before the 8T slices' history study its Liberty step took 1694 to 2080 CPU-seconds where the run of fc32b42 took 851 s for 263 of the 272 runs, and a step's CPU time varies by a tenth or more from run to run and with the number of cores. The Liberty step is now three quarters of CI. CI takes 110.1 to 129.6 CPU-minutes against the 100 that the plan allows (pending row `plan:budget:ci`), and 57.3 of the 60 minutes on 2 cores. The test step of commit b126820 would add about 3 minutes there, which leaves almost no margin.
 
 The comparison bench is 12 walks of 342 ns and 12 DC runs, for six designs at two corners. A walk of the extracted xnor8 slice takes 8 s of CPU with the Liberty runs' solver settings (8504 points), and the whole step 141 to 172 CPU-seconds, a quarter of the 10 CPU-minutes that the plan gives it together with the arrays. The sign-off step now also runs the `swapped_edges` fault, which re-reads those walks with a rebuilt `ovchar` and the numpy reader in 34 s, and adds no walk.
 
-The Liberty covers `ov_inv_1`, `ov_buf_1`, `ov_tie_1`, the three drawn slices and the three physical cells. The routed block is `make block` with its yosys netlist and the whole flow, which runs mostly on one core. The test step includes `tests/test_ovchar.py`, which characterises a small inverter of its own, `tests/test_history.py`, which runs 31 input sequences on the extracted slices, `tests/test_ways.py`, which takes a small inverter through the history rounds, `tests/test_8t_cells.py` and `tests/test_keeper.py`, which run 17 truth benches on schematics, `tests/test_compare_crosscheck.py`, which runs two small designs through `ovchar compare`, and `tests/test_block.py`, which reads the routed block and builds small databases in OpenROAD. Most of it is the truth benches of `tests/test_8t_cells.py`. It takes 9.7 to 10.1 CPU-minutes against the 5 planned (pending row `plan:budget:tests`). The sign-off step covers `signoff/ovadder.toml` alone, now with the routed check. Later issues must measure again as each step is added.
+The Liberty covers `ov_inv_1`, `ov_buf_1`, `ov_tie_1`, the three drawn slices and the three physical cells. The routed block is `make block` with its yosys netlist and the whole flow, which runs mostly on one core. The test step includes `tests/test_ovchar.py`, which characterises a small inverter of its own, `tests/test_history.py`, which runs 87 input sequences on the extracted slices, `tests/test_chain.py`, which runs 12 carry chains in ngspice and OpenSTA, `tests/test_ways.py`, which takes a small inverter through the history rounds, `tests/test_8t_cells.py` and `tests/test_keeper.py`, which run 17 truth benches on schematics, `tests/test_compare_crosscheck.py`, which runs two small designs through `ovchar compare`, and `tests/test_block.py`, which reads the routed block and builds small databases in OpenROAD. Most of it is the truth benches of `tests/test_8t_cells.py` and `tests/test_keeper.py`, the whole-sequence runs of `tests/test_history.py` and the chains. It took 9.4 CPU-minutes before the chains and the sweeps of holds and 15.3 after, against the 5 planned (pending row `plan:budget:tests`). The sign-off step covers `signoff/ovadder.toml` alone, now with the routed check. Later issues must measure again as each step is added.

@@ -76,7 +76,7 @@ The DC point stands for the longest hold. Every other way leaves its last state 
 4. The same from the 1, 3 and 30 ns holds of every way that came within 15% of the slowest delay of an output edge in round 3, because the delay can peak between two holds.
 5. For each output edge, the row of the slowest state at the other six loads. The state's own run at 23.4 fF fills that column.
 
-The voltages of every net of the cell at a hold make up the state that the way leaves, and two states within 2 mV at every net count as one. The outputs of such a state are put on their rails. At the shortest hold an output may still be up to 10% short of its rail, and with a heavier load it would be further off at the same hold, so the rail is the slower start within the band. In rounds 2 to 5 every copy that does not start at a DC point starts from such a state, set with `.ic` lines, and ramps its input 10 ps into the run. The holds in the ways report include those 10 ps, so the shortest hold lies 10 ps after the moment of entry. Where S and CO pick different states for one input edge, both rows are run and each output takes the slower at each load, with its own transition. The energy of that edge is then the larger of the two. The input charge, and so the pin capacitance, comes from one more copy at the quickest slew and lightest load that starts at the DC point of the state before the edge. A static timer loads each net with the top of the next input's range, and the charge drawn after the slowest ways would overstate that load in an ordinary carry chain. Each round is split into decks of at most 14 copies, because larger decks spend most of their time in ngspice's set-up and in the operating point of the `.ic` lines. The two slices need 655 or 656 decks a corner.
+The voltages of every net of the cell at a hold make up the state that the way leaves, and two states within 2 mV at every net count as one. The outputs of such a state are put on their rails. At the shortest hold an output may still be up to 10% short of its rail, and with a heavier load it would be further off at the same hold, so the rail is the slower start within the band. In rounds 2 to 5 every copy that does not start at a DC point starts from such a state, set with `.ic` lines, and ramps its input 10 ps into the run. The holds in the ways report include those 10 ps, so the shortest hold lies 10 ps after the moment of entry. Where S and CO pick different states for one input edge, both rows are run and each output takes the slower at each load, with its own transition. The energy of that edge is then the larger of the two. The input charge, and so the pin capacitance, comes from one more copy at the quickest slew and lightest load that starts at the DC point of the state before the edge. A static timer loads each net with the top of the next input's range, and the charge drawn after the slowest ways would overstate that load in an ordinary carry chain. Each round is split into decks of at most 14 copies, because larger decks spend most of their time in ngspice's set-up and in the operating point of the `.ic` lines. The two slices need 659 or 660 decks a corner.
 
 The other loads of a row take the state that is slowest at 23.4 fF, since the load sits behind the output inverter and does not reach the core. The rows of `tests/test_history.py` at 2.5074 ns and 0.3 pF bear this out for the two arcs that they time. A heavier load settles later, so its slowest hold can be longer than the state's. With the outputs on their rails the table still covers it, as for the xor8 B to CO rise under !A&CI at 18.6 ps and 64.8 fF, where the way is slowest held 0.5 ns (393.7 ps) and the table gives 395.7 ps. Ways of three or more steps, holds between the five, middle holds other than the shortest and earlier edges of another slew than the arc's own are not covered. For the widest arc of `ov_fa_xor8_1`, `tests/test_history.py` runs holds from 1 ns to 100 ns, where the delay peaks between 30 ns and 60 ns, and finds the tables above every one of them.
 
