@@ -89,7 +89,7 @@ The other loads of a row take the state that is slowest at 23.4 fF, since the lo
 | `ov_fa_xor8_1` | ss | CI to S falling, !A&!B | 353 ps | 1409 ps | from (1,0,0) straight into (0,0,1), held 30 ns |
 | `ov_fa_xnor8_1` | ss | A to CO falling, B&!CI | 310 ps | 1317 ps | (0,1,1), (1,1,1) held 1.15 ns, (1,1,0) held 0.29 ns |
 
-`tests/test_history.py` holds the committed tables to whole-sequence runs of the ways. The conditional table and the default arc of the xnor8 A to CO fall under B&!CI and of the xor8 CI to S rise under !A&!B must lie at or above every way that it runs within 5% or 2 ps, with each state held 10 ns, at tt and ss at 0.0966 ns and 23.4 fF and at tt at 2.5074 ns and 0.3 pF. So must the xor8 CI to S rise after B and CI fell together from (0,1,1) with (0,0,0) held 1, 3 and 10 ns, and the xor8 CI to S fall after (1,0,0) with (0,0,1) held 1 to 100 ns, at tt and ss. At the points where signoff disagrees, the table must lie within 5% or 2 ps of the way that the ways report names, held as the report gives and longer up to 10 ns, and it lies within 0.6% of the slowest of these.
+`tests/test_history.py` holds the committed tables to whole-sequence runs of the ways. The conditional table and the default arc of the xnor8 A to CO fall under B&!CI and of the xor8 CI to S rise under !A&!B must lie at or above every way that it runs within 5% or 2 ps, with each state held 10 ns, at tt and ss at 0.0966 ns and 23.4 fF and at tt at 2.5074 ns and 0.3 pF. So must the xor8 CI to S rise after B and CI fell together from (0,1,1) with (0,0,0) held 1, 3 and 10 ns, at tt and ss and 0.0966 ns, and the xor8 CI to S fall after (1,0,0) with (0,0,1) held 1 to 100 ns, at tt and 0.0186 ns and at ss and 0.0966 ns, all at 23.4 fF. At the points where signoff disagrees, the table must lie within 5% or 2 ps of the way that the ways report names, held as the report gives and longer up to 10 ns, and it lies within 0.6% of the slowest of these.
 
 signoff's arcs check times a default arc's side states from their DC points alone, and some conditional items too. Where the slowest way is more than 5% slower than the DC point, its item fails, and it stays in `signoff/pending` as a fault of the tool with signoff's own figure. `tests/test_liberty_views.py` holds every default arc to the slowest conditional arc at every table point.
 
