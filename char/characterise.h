@@ -36,7 +36,7 @@ struct Settings {
     std::vector<std::string> history;           // cells timed from the slowest way into each starting state
     size_t survey_load = 1;                     // index into loads: the one-copy runs that rank the ways
     double same_state = 2e-3;                   // V: end states closer than this at every net are one
-    // s: the holds after which a way leaves its last state, 0 for as soon as the outputs settle; those
+    // s: the holds after which a way leaves its last state, 0 for as soon as the state is entered; those
     // of them that the survey times for every way, and after which a two-step way leaves its middle state
     std::vector<double> way_holds = {0, 1e-9, 3e-9, 10e-9, 30e-9};
     std::vector<double> coarse_holds = {0, 10e-9};
