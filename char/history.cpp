@@ -193,6 +193,10 @@ bool Study::output(const std::string& net) const {
     return std::any_of(cell_.outputs.begin(), cell_.outputs.end(), [&](const auto& pin) { return lower(pin) == net; });
 }
 
+std::string Study::probe(const std::string& net, const std::string& copy) const {
+    return output(net) ? "v(" + net + "_" + copy + ")" : "v(x" + copy + "." + net + ")";
+}
+
 characterise::Timeline Study::timeline() const {
     return characterise::timeline(settings_, settings_.slews.at(slew_), restart);
 }
@@ -239,7 +243,7 @@ std::string Study::deck(const std::string& title, const std::vector<Copy>& copie
         if (copy.start.way.states.size() > 1) {
             ic += ".ic";
             for (const auto& [net, volts] : copy.start.volts)
-                ic += " v(" + (output(net) ? net + "_" + k : "x" + k + "." + net) + ")=" + number(volts);
+                ic += " " + probe(net, k) + "=" + number(volts);
             ic += "\n";
         }
 
@@ -249,7 +253,7 @@ std::string Study::deck(const std::string& title, const std::vector<Copy>& copie
             if (((from ^ copy.to) >> input) & 1u) save += " i(v" + lower(cell_.inputs[input]) + "_" + k + ")";
         if (nets)
             for (const auto& net : nets_)
-                if (!output(net)) save += " v(x" + k + "." + net + ")";
+                if (!output(net)) save += " " + probe(net, k);
         save += "\n";
     }
     std::map<std::string, std::string> values{
@@ -308,7 +312,7 @@ std::vector<State> Study::starts(const std::vector<raw::Plot>& found, const std:
         std::string k = std::to_string(n % deck_copies);
         State state{copies[n].start.way, {}, 0};
         for (const auto& net : nets_) {
-            std::string vector = output(net) ? "v(" + net + "_" + k + ")" : "v(x" + k + "." + net + ")";
+            std::string vector = probe(net, k);
             try {
                 state.volts[net] = found[n / deck_copies][vector].front();
             } catch (const raw::Error& error) {
@@ -350,7 +354,7 @@ std::vector<std::vector<State>> Study::ends(const std::vector<raw::Plot>& found,
             // as entered once every net has stopped switching.
             if (!switched)
                 for (const auto& net : nets_) {
-                    std::string vector = output(net) ? "v(" + net + "_" + k + ")" : "v(x" + k + "." + net + ")";
+                    std::string vector = probe(net, k);
                     quiet = std::max(quiet, wave::still(time, plot[vector], 0.1 * vdd / 1e-9, line.rise_start));
                 }
 
@@ -362,7 +366,7 @@ std::vector<std::vector<State>> Study::ends(const std::vector<raw::Plot>& found,
                 state.way.states.push_back(copies[n].to);
                 state.way.holds.push_back(taken + line.rise_start - ramp_end);
                 for (const auto& net : nets_) {
-                    std::string vector = output(net) ? "v(" + net + "_" + k + ")" : "v(x" + k + "." + net + ")";
+                    std::string vector = probe(net, k);
                     state.volts[net] = wave::at(time, plot[vector], taken);
                 }
                 // An output may still be 10% short of its rail here. A copy with a heavier load would

@@ -101,6 +101,8 @@ private:
     };
 
     bool output(const std::string& net) const;
+    // a net of one copy as a vector, "v(s_3)" or "v(x3.h)"
+    std::string probe(const std::string& net, const std::string& copy) const;
     characterise::Timeline timeline() const;
     double stop(bool nets) const;
     std::string deck(const std::string& title, const std::vector<Copy>& copies, bool nets) const;
